@@ -13,9 +13,4 @@ XC2 c2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                 
 
 * INPUT SINK
 XR1 in vss vss sky130_fd_pr__res_high_po_2p85 l=31.6                                         ; 3.7 kOhm draws the bleed's 160 uA through M1 at tt, 47 nA of noise; wide, since its mismatch reaches y times Rf
-
-* WIRE ESTIMATE
-Cw1 in vss 10f
-Cw2 x vss 15f
-Cw3 g1 vss 8f
 .ends rgc

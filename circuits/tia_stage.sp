@@ -12,9 +12,4 @@ XRF y x vss sky130_fd_pr__res_high_po_0p69 l=4.09                               
 * BLEED
 XM6 x pb sb vcore sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=24 ad=13.92 as=15.08 pd=96 ps=111.5        ; feeds M1's 160 uA so Rf carries no DC; its mismatch reaches y times Rf, hence the area
 XRB vcore sb vss sky130_fd_pr__res_high_po_0p69 l=0.48                                         ; 625 Ohm, 0.1 V of degeneration: at ff_hot the bleed has only V_SG of M5, 0.35 V, to work in
-
-* WIRE ESTIMATE
-Cw1 x vss 10f
-Cw2 y vss 15f
-Cw3 gate vss 5f
 .ends tia_stage
