@@ -9,7 +9,7 @@ Fienrx transimpedance and bandwidth
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
 Ij vdd junction dc 0 ac 1
-Xchain junction out ref vdd vref awake_chain
+Xchain junction out ref vdd vref vdd awake_chain
 
 .control
 save out

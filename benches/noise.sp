@@ -9,7 +9,7 @@ Fienrx input-referred noise current
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
 Ij vdd junction dc 0 ac 1
-Xchain junction out ref vdd vref awake_chain
+Xchain junction out ref vdd vref vdd awake_chain
 
 .control
 ac lin 1 1meg 1meg

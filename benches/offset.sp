@@ -10,7 +10,7 @@ Fienrx dark offset, signal minus replica
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
 Ij vdd junction dc 0
-Xchain junction out ref vdd vref awake_chain
+Xchain junction out ref vdd vref vdd awake_chain
 
 .control
 op

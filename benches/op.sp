@@ -10,7 +10,7 @@ Fienrx operating point and headroom
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
 Ij vdd junction dc 0
-Xchain junction out ref vdd vref awake_chain
+Xchain junction out ref vdd vref vdd awake_chain
 
 * The margin of a device is |V_DS| - |V_DSAT|. The log lists every device; headroom_mv is the smallest.
 .control

@@ -9,7 +9,7 @@ Fienrx step response
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
 Ij vdd junction pwl(0 0 10n 0 10.05n 10u)
-Xchain junction out ref vdd vref awake_chain
+Xchain junction out ref vdd vref vdd awake_chain
 
 .control
 save out

@@ -24,8 +24,8 @@ XRBA vcore rba vss sky130_fd_pr__res_high_po_0p69 l=0.48                        
 XRBB rba sbm vss sky130_fd_pr__res_high_po_0p69 l=0.48
 
 * PB FILTER
-XRP pbm pb vss sky130_fd_pr__res_high_po_0p35 l=3.97
-XCP pb vcore sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XRP pbm pb vss sky130_fd_pr__res_high_po_0p35 l=24
+XCP pb vcore sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XMBP pbm fast_n pb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PBB MASTER
