@@ -8,12 +8,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: sequencer
 
 include mk/sequencer.mk
+include mk/crossings.mk
 
 # TESTS
 
 test: check-sequencer
 	python3 tests/test_prbs_pwl.py
 	python3 tests/test_bench_times.py
+	python3 tests/test_crossings_table.py
 
 check: all test signoff
 

@@ -19,9 +19,8 @@ XMBN ndio fast nb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 
 * PB MASTER
 XMN1 pbm nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=32 ps=41.22     ; 80 uA, so pb slews in the fast-start window
-XMP1 pbm pbm sbm vcore sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=12 ad=6.96 as=8.12 pd=48 ps=60.06 ; half the bleed, at half its current
-XRBA vcore rba vss sky130_fd_pr__res_high_po_0p69 l=0.48                                      ; two bleed units in series, 1.25 kOhm
-XRBB rba sbm vss sky130_fd_pr__res_high_po_0p69 l=0.48
+XMP1 pbm pbm sbm vcore sky130_fd_pr__pfet_01v8_lvt w=72 l=0.75 nf=18 ad=10.44 as=11.02 pd=108 ps=112 ; half the bleed, at half its current
+XRB vcore sbm vss sky130_fd_pr__res_high_po_0p69 l=0.48                                       ; one bleed unit
 
 * PB FILTER
 XRP pbm pb vss sky130_fd_pr__res_high_po_0p35 l=24
@@ -30,7 +29,7 @@ XMBP pbm fast_n pb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 
 * PBB MASTER
 XMN2 pbbm nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=32 ps=41.22
-XMP2 pbbm pbbm vcore vcore sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=12 ad=4.35 as=5.075 pd=30 ps=39.06 ; a quarter of the booster load, 80 uA
+XMP2 pbbm pbbm vcore vcore sky130_fd_pr__pfet_01v8_lvt w=45 l=0.5 nf=18 ad=6.525 as=7.105 pd=81 ps=85 ; a quarter of the booster load, 80 uA
 
 * PBB FILTER
 XRQ pbbm pbb vss sky130_fd_pr__res_high_po_0p35 l=3.97

@@ -7,7 +7,7 @@ XM1 xr g1r inr inr sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 p
 
 * BOOSTER
 XM2 g1r inr vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=20 ps=21.16
-XM3 g1r pbb vcore vcore sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=12 ad=4.35 as=5.075 pd=30 ps=39.06
+XM3 g1r pbb vcore vcore sky130_fd_pr__pfet_01v8_lvt w=45 l=0.5 nf=18 ad=6.525 as=7.105 pd=81 ps=85
 XR2A g1r c2a vss sky130_fd_pr__res_high_po_0p69 l=0.9
 XR2B c2a c2b vss sky130_fd_pr__res_high_po_0p69 l=0.9
 XR2C c2b c2c vss sky130_fd_pr__res_high_po_0p69 l=0.9
@@ -35,11 +35,9 @@ XRFC rfb rfc vss sky130_fd_pr__res_high_po_0p69 l=4.09
 XRFD rfc xr vss sky130_fd_pr__res_high_po_0p69 l=4.09
 
 * BLEED
-XM6 xr pb sbr vcore sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=6 ad=3.48 as=4.64 pd=24 ps=34.32
+XM6 xr pb sbr vcore sky130_fd_pr__pfet_01v8_lvt w=36 l=0.75 nf=9 ad=5.22 as=5.8 pd=54 ps=58
 XRBA vcore rba vss sky130_fd_pr__res_high_po_0p69 l=0.48
-XRBB rba rbb vss sky130_fd_pr__res_high_po_0p69 l=0.48
-XRBC rbb rbc vss sky130_fd_pr__res_high_po_0p69 l=0.48
-XRBD rbc sbr vss sky130_fd_pr__res_high_po_0p69 l=0.48
+XRBB rba sbr vss sky130_fd_pr__res_high_po_0p69 l=0.48
 
 * LOW-PASS
 XRLP yraw yr vss sky130_fd_pr__res_high_po_0p69 l=9.39                              ; 5 kOhm and 2 pF, 10 ns: most of the replica's own noise stays out of the band, and ref still settles in the wake-up

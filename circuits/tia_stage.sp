@@ -10,6 +10,7 @@ XRY y vss vss sky130_fd_pr__res_high_po_2p85 l=11.2                             
 XRF y x vss sky130_fd_pr__res_high_po_0p69 l=4.09                                              ; 2.4 kOhm with heads, for Zt margin at the low-resistor corners
 
 * BLEED
-XM6 x pb sb vcore sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=24 ad=13.92 as=15.08 pd=96 ps=111.5        ; feeds M1's 160 uA so Rf carries no DC; its mismatch reaches y times Rf, hence the area
-XRB vcore sb vss sky130_fd_pr__res_high_po_0p69 l=0.48                                         ; 625 Ohm, 0.1 V of degeneration: at ff_hot the bleed has only V_SG of M5, 0.35 V, to work in
+XM6 x pb sb vcore sky130_fd_pr__pfet_01v8_lvt w=144 l=0.75 nf=36 ad=20.88 as=21.46 pd=216 ps=220 ; feeds M1's 160 uA so Rf carries no DC; W/L of 192 for a low V_DSAT, since it works within V_SG of M5 (0.39 V at fs, 1.62 V, 85 C)
+XRBA vcore sb vss sky130_fd_pr__res_high_po_0p69 l=0.48                                        ; two bleed units in parallel, 0.05 V of degeneration
+XRBB vcore sb vss sky130_fd_pr__res_high_po_0p69 l=0.48
 .ends tia_stage
