@@ -23,7 +23,7 @@ XMP1 pbm pbm sbm vcore sky130_fd_pr__pfet_01v8_lvt w=72 l=0.75 nf=18 ad=10.44 as
 XRB vcore sbm vss sky130_fd_pr__res_high_po_0p69 l=0.48                                       ; one bleed unit
 
 * PB FILTER
-XRP pbm pb vss sky130_fd_pr__res_high_po_0p35 l=24
+XRP pbm pb vss sky130_fd_pr__res_high_po_0p35 l=24                                           ; 25 kOhm and 2 pF to vcore: pb tracks vcore across the band, so the bleed adds no supply ripple at x
 XCP pb vcore sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XMBP pbm fast_n pb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
