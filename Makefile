@@ -16,6 +16,7 @@ test: check-sequencer
 	python3 tests/test_prbs_pwl.py
 	python3 tests/test_bench_times.py
 	python3 tests/test_crossings_table.py
+	python3 tests/test_node_caps.py
 
 check: all test signoff
 
