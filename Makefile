@@ -5,14 +5,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all check test signoff characterise clean
 
-all: sequencer
+all: sequencer layout
 
 include mk/sequencer.mk
 include mk/crossings.mk
+include mk/layout.mk
 
 # TESTS
 
-test: check-sequencer
+test: check-sequencer check-layout
 	python3 tests/test_prbs_pwl.py
 	python3 tests/test_bench_times.py
 	python3 tests/test_crossings_table.py

@@ -20,7 +20,7 @@ XMBN ndio fast nb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * PB MASTER
 XMN1 pbm nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=32 ps=41.22     ; 80 uA, so pb slews in the fast-start window
 XMP1 pbm pbm sbm vcore sky130_fd_pr__pfet_01v8_lvt w=72 l=0.75 nf=18 ad=10.44 as=11.02 pd=108 ps=112 ; half the bleed, at half its current
-XRB vcore sbm vss sky130_fd_pr__res_high_po_0p69 l=0.48                                       ; one bleed unit
+XRB vcore sbm vss sky130_fd_pr__res_high_po_0p69 l=0.51                                       ; one bleed unit
 
 * PB FILTER
 XRP pbm pb vss sky130_fd_pr__res_high_po_0p35 l=24                                           ; 25 kOhm and 2 pF to vcore: pb tracks vcore across the band, so the bleed adds no supply ripple at x

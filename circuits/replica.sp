@@ -36,8 +36,8 @@ XRFD rfc xr vss sky130_fd_pr__res_high_po_0p69 l=4.09
 
 * BLEED
 XM6 xr pb sbr vcore sky130_fd_pr__pfet_01v8_lvt w=36 l=0.75 nf=9 ad=5.22 as=5.8 pd=54 ps=58
-XRBA vcore rba vss sky130_fd_pr__res_high_po_0p69 l=0.48
-XRBB rba sbr vss sky130_fd_pr__res_high_po_0p69 l=0.48
+XRBA vcore rba vss sky130_fd_pr__res_high_po_0p69 l=0.51
+XRBB rba sbr vss sky130_fd_pr__res_high_po_0p69 l=0.51
 
 * LOW-PASS
 XRLP yraw yr vss sky130_fd_pr__res_high_po_0p69 l=9.39                              ; 5 kOhm and 2 pF, 10 ns: most of the replica's own noise stays out of the band, and ref still settles in the wake-up

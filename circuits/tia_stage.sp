@@ -11,6 +11,6 @@ XRF y x vss sky130_fd_pr__res_high_po_0p69 l=4.09                               
 
 * BLEED
 XM6 x pb sb vcore sky130_fd_pr__pfet_01v8_lvt w=144 l=0.75 nf=36 ad=20.88 as=21.46 pd=216 ps=220 ; feeds M1's 160 uA so Rf carries no DC; W/L of 192 for a low V_DSAT, since it works within V_SG of M5 (0.39 V at fs, 1.62 V, 85 C)
-XRBA vcore sb vss sky130_fd_pr__res_high_po_0p69 l=0.48                                        ; two bleed units in parallel, 0.05 V of degeneration
-XRBB vcore sb vss sky130_fd_pr__res_high_po_0p69 l=0.48
+XRBA vcore sb vss sky130_fd_pr__res_high_po_0p69 l=0.51                                        ; two bleed units in parallel, 0.05 V of degeneration; 0.51 um is the shortest strip that passes poly.1a
+XRBB vcore sb vss sky130_fd_pr__res_high_po_0p69 l=0.51
 .ends tia_stage

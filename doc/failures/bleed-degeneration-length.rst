@@ -1,0 +1,13 @@
+Bleed degeneration shorter than the kit allows
+==============================================
+
+The schematic gives the bleed degeneration units (XRBA, XRBB in tia_stage and replica) l = 0.48 um. The kit's generator
+refuses any res_high_po shorter than 0.5 um, and at 0.5 um Magic reported 7 errors of P+ poly.1a, "xhrpoly resistor
+width < 0.35um", because the body between the heads is drawn 0.16 um shorter than l. The shortest strip without the
+error is 0.51 um.
+
+With the units drawn at 0.51 um, `signoff extract signoff/core.toml core` reports the only size mismatch on them:
+
+    Xtia/XRBA is res_high_po W=1.38 L=0.48 in the schematic and W=1.38 L=0.51 in the layout
+
+The layout keeps 0.51 um, 6% more resistance, until the schematic gives the units a length that the kit can draw.

@@ -1,0 +1,11 @@
+Replica low-pass capacitor beyond the generator's size
+======================================================
+
+The schematic gives XCLP in replica a 30.4 um square plate. The kit's MIM generator stops at 30 um on either side and
+draws a 30 um plate instead, so `signoff extract signoff/core.toml core` reports:
+
+    Xreplica/XCLP is cap_mim_m3_1 area=924.16 in the schematic and area=900 in the layout
+
+Two or four smaller capacitors in parallel do not help, because LVS merges parallel MIM capacitors by count, not by
+area, and compares each one's w and l. The layout draws the generator's largest, 2.6% less capacitance, until the
+schematic gives XCLP a plate of 30 um or less, or a second capacitor of its own.

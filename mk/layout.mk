@@ -1,0 +1,41 @@
+# LAYOUT
+
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+LAYOUT_BUILD := build/layout
+LAYOUT_MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+TIE_CUT := build/dnw_tie_cut
+
+.PHONY: layout layout-png check-layout
+
+layout: $(LAYOUT_BUILD)/core.mag
+
+# Magic exits 0 after a Tcl error, so the DRC line that the script prints before saving is
+# required as well as the files.
+$(LAYOUT_BUILD)/core.mag: layout/core.tcl
+	@mkdir -p $(LAYOUT_BUILD)
+	cd layout && $(LAYOUT_MAGIC) core.tcl > ../$(LAYOUT_BUILD)/magic.log 2>&1 < /dev/null
+	@grep '^DRC errors: ' $(LAYOUT_BUILD)/magic.log || \
+		{ tail -20 $(LAYOUT_BUILD)/magic.log; echo "layout: core.tcl stopped early, see $(LAYOUT_BUILD)/magic.log" >&2; exit 1; }
+	@test -s $@ && test -s $(LAYOUT_BUILD)/core.gds || { echo "layout: no core.mag or core.gds in $(LAYOUT_BUILD)" >&2; exit 1; }
+
+layout-png: doc/core_layout.png
+
+doc/core_layout.png: $(LAYOUT_BUILD)/core.mag layout/render.py
+	$(PYTHON_EXE) layout/render.py $@ 800
+
+# CHECKS
+
+# The deep n-well check runs on a fresh extraction, then on a copy of the layout whose tie is
+# cut, which it must refuse.
+check-layout: $(LAYOUT_BUILD)/core.mag
+	python3 scripts/check_dnw_tie.py --layout $(LAYOUT_BUILD)/core.mag --work $(LAYOUT_BUILD)/dnw_check
+	rm -rf $(TIE_CUT) && mkdir -p $(TIE_CUT)/layout && cp layout/core.tcl $(TIE_CUT)/layout/
+	patch -s -p1 -d $(TIE_CUT) < tests/cases/dnw_tie_cut.patch
+	cd $(TIE_CUT)/layout && $(LAYOUT_MAGIC) core.tcl > magic.log 2>&1 < /dev/null
+	@if python3 scripts/check_dnw_tie.py --layout $(TIE_CUT)/build/layout/core.mag --work $(TIE_CUT)/dnw_check \
+		> $(TIE_CUT)/check.log 2>&1; then \
+		echo "check-layout: the deep n-well check passed a layout whose tie is cut" >&2; exit 1; fi
+	@grep -q 'the tie to dnw is cut' $(TIE_CUT)/check.log || \
+		{ cat $(TIE_CUT)/check.log; echo "check-layout: the cut copy failed for another reason" >&2; exit 1; }
+	@echo "check-layout: the copy with the tie cut is refused:"; cat $(TIE_CUT)/check.log
