@@ -10,4 +10,5 @@ With the units drawn at 0.51 um, `signoff extract signoff/core.toml core` report
 
     Xtia/XRBA is res_high_po W=1.38 L=0.48 in the schematic and W=1.38 L=0.51 in the layout
 
-The layout keeps 0.51 um, 6% more resistance, until the schematic gives the units a length that the kit can draw.
+The schematic now gives every bleed unit 0.51 um, in the core and in the pb master alike, so the mirror ratio holds. That is
+6% more degeneration than planned, which the crossing run (doc/crossings.md) covers.

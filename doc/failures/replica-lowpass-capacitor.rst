@@ -7,5 +7,5 @@ draws a 30 um plate instead, so `signoff extract signoff/core.toml core` reports
     Xreplica/XCLP is cap_mim_m3_1 area=924.16 in the schematic and area=900 in the layout
 
 Two or four smaller capacitors in parallel do not help, because LVS merges parallel MIM capacitors by count, not by
-area, and compares each one's w and l. The layout draws the generator's largest, 2.6% less capacitance, until the
-schematic gives XCLP a plate of 30 um or less, or a second capacitor of its own.
+area, and compares each one's w and l. The schematic now gives XCLP a 30 um plate and XCLPS a 10 um one, a 9:1 split between vcore and vss, and the psrr
+bench was run again on it.
