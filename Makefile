@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all check test signoff characterise clean
 
-all: sequencer layout
+all: sequencer layout loop-wiring
 
 include mk/sequencer.mk
 include mk/crossings.mk

@@ -7,6 +7,10 @@ Fienrx loop gains by Tian probes
 .include la_input.sp
 .include reference.sp
 
+* The split blocks are schematic, so they carry the drawn core's wiring on in, x, y, g1 and sb as
+* grounded capacitors, which make takes from the extraction.
+.include ../build/loop/wire_caps.sp
+
 vdd vdd 0 {vdd}
 vpd pd 0 0
 vfast fast 0 0

@@ -1,38 +1,55 @@
 Fienrx operating point and headroom
 
 .include ../circuits/fienrx.sp
+.include ../circuits/rgc.sp
+.include ../circuits/tia_stage.sp
+.include ../circuits/replica.sp
 .include detector.sp
 .include la_input.sp
 .include reference.sp
-.include awake_chain.sp
 
+* The extracted core renumbers its devices, so this deck builds the chain from the schematic blocks of
+* the core to reach each device by name. Extraction adds only capacitance, so the operating point is
+* the same.
 .param cj=400f
 vdd vdd 0 {vdd}
-vref vref 0 {vdd}
-Ij vdd junction dc 0
-Xchain junction out ref vdd vref vdd awake_chain
+vpd pd 0 0
+vfast fast 0 0
+vfast_n fast_n vdd 0
+vclamp clamp 0 0
+vclamp_n clamp_n vdd 0
+Xreference iref vdd vdd reference
+Xdetector in junction vdd detector
+Xrgc in in x pbb vcore 0 rgc
+Xtia x x y pb vcore 0 tia_stage
+Xreplica yr pb pbb vcore 0 replica
+Xbuffer y out nb clamp clamp_n hold vdd 0 sf_buffer
+Xbuffer_ref yr ref nb clamp clamp_n hold vdd 0 sf_buffer
+Xbias iref pd fast fast_n nb pb pbb vcore vdd 0 bias
+Xla out vdd la_input
+Xla_ref ref vdd la_input
 
 * The margin of a device is |V_DS| - |V_DSAT|. The log lists every device; headroom_mv is the smallest.
 .control
 op
 let headroom = 10
-foreach device xcore.xrgc.xm1.msky130_fd_pr__nfet_01v8_lvt xcore.xrgc.xm2.msky130_fd_pr__nfet_01v8_lvt xcore.xrgc.xm3.msky130_fd_pr__pfet_01v8_lvt xcore.xtia.xm5.msky130_fd_pr__pfet_01v8_lvt xcore.xtia.xm6.msky130_fd_pr__pfet_01v8_lvt xcore.xreplica.xm1.msky130_fd_pr__nfet_01v8_lvt xcore.xreplica.xm2.msky130_fd_pr__nfet_01v8_lvt xcore.xreplica.xm3.msky130_fd_pr__pfet_01v8_lvt xcore.xreplica.xm5.msky130_fd_pr__pfet_01v8_lvt xcore.xreplica.xm6.msky130_fd_pr__pfet_01v8_lvt xbuffer.xm7.msky130_fd_pr__nfet_01v8_lvt xbuffer.xm8.msky130_fd_pr__nfet_01v8 xbuffer_ref.xm7.msky130_fd_pr__nfet_01v8_lvt xbuffer_ref.xm8.msky130_fd_pr__nfet_01v8 xbias.xmn1.msky130_fd_pr__nfet_01v8 xbias.xmn2.msky130_fd_pr__nfet_01v8
-  let vds = abs(@m.xchain.xdut.{$device}[vds])
-  let vdsat = abs(@m.xchain.xdut.{$device}[vdsat])
+foreach device xrgc.xm1.msky130_fd_pr__nfet_01v8_lvt xrgc.xm2.msky130_fd_pr__nfet_01v8_lvt xrgc.xm3.msky130_fd_pr__pfet_01v8_lvt xtia.xm5.msky130_fd_pr__pfet_01v8_lvt xtia.xm6.msky130_fd_pr__pfet_01v8_lvt xreplica.xm1.msky130_fd_pr__nfet_01v8_lvt xreplica.xm2.msky130_fd_pr__nfet_01v8_lvt xreplica.xm3.msky130_fd_pr__pfet_01v8_lvt xreplica.xm5.msky130_fd_pr__pfet_01v8_lvt xreplica.xm6.msky130_fd_pr__pfet_01v8_lvt xbuffer.xm7.msky130_fd_pr__nfet_01v8_lvt xbuffer.xm8.msky130_fd_pr__nfet_01v8 xbuffer_ref.xm7.msky130_fd_pr__nfet_01v8_lvt xbuffer_ref.xm8.msky130_fd_pr__nfet_01v8 xbias.xmn1.msky130_fd_pr__nfet_01v8 xbias.xmn2.msky130_fd_pr__nfet_01v8
+  let vds = abs(@m.{$device}[vds])
+  let vdsat = abs(@m.{$device}[vdsat])
   let margin = vds - vdsat
   let margin_mv = margin*1e3
-  let id_ua = abs(@m.xchain.xdut.{$device}[id])*1e6
+  let id_ua = abs(@m.{$device}[id])*1e6
   echo "device $device: margin $&margin_mv mV, current $&id_ua uA"
   if margin < headroom
     let headroom = margin
   end
 end
 let headroom_mv = headroom*1e3
-echo "levels: in $&v(xchain.in) V, x $&v(xchain.xdut.xcore.x) V, y $&v(xchain.xdut.y) V, out $&v(out) V, ref $&v(ref) V, iref $&v(xchain.iref) V"
-let rp_na = abs(v(xchain.xdetector.vp) - v(xchain.xdetector.blocked))/100e3*1e9
+echo "levels: in $&v(in) V, x $&v(x) V, y $&v(y) V, out $&v(out) V, ref $&v(ref) V, iref $&v(iref) V"
+let rp_na = abs(v(xdetector.vp) - v(xdetector.blocked))/100e3*1e9
 echo "detector Rp current $&rp_na nA"
-let iref_ua = abs(@m.xchain.xdut.xbias.xmd.msky130_fd_pr__nfet_01v8[id])*1e6
-echo "reference current $&iref_ua uA at iref $&v(xchain.iref) V"
+let iref_ua = abs(@m.xbias.xmd.msky130_fd_pr__nfet_01v8[id])*1e6
+echo "reference current $&iref_ua uA at iref $&v(iref) V"
 echo "headroom_mv = $&headroom_mv"
 .endc
 .end

@@ -6,9 +6,20 @@ LAYOUT_BUILD := build/layout
 LAYOUT_MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TIE_CUT := build/dnw_tie_cut
 
-.PHONY: layout layout-png check-layout
+.PHONY: layout layout-png check-layout loop-wiring
 
 layout: $(LAYOUT_BUILD)/core.mag
+
+# The loop bench breaks both loops in the schematic blocks, so it takes the drawn core's
+# wiring on the loop nodes from the extraction as grounded capacitors.
+loop-wiring: build/loop/wire_caps.sp
+
+build/extracted/core.spice: $(LAYOUT_BUILD)/core.mag circuits/core.sp circuits/rgc.sp circuits/tia_stage.sp circuits/replica.sp
+	signoff extract signoff/core.toml core
+
+build/loop/wire_caps.sp: build/extracted/core.spice scripts/node_caps.py
+	@mkdir -p $(@D)
+	python3 scripts/node_caps.py $< --node in=in --node x=x --node y=y --node xrgc_g1=xrgc.g1 --node xtia_sb=xtia.sb -o $@
 
 # Magic exits 0 after a Tcl error, so the DRC line that the script prints before saving is
 # required as well as the files.

@@ -81,7 +81,7 @@ def main(argv):
     with open(args.output, "w") as handle:
         handle.write("* Wiring capacitance of the drawn core, written by scripts/node_caps.py from %s\n" % args.netlist)
         for extracted, bench in pairs:
-            handle.write("Cwire_%s %s 0 %.4gf\n" % (bench, bench, totals[extracted] * 1e15))
+            handle.write("Cwire_%s %s 0 %.4gf\n" % (re.sub(r"\W", "_", bench), bench, totals[extracted] * 1e15))
     return 0
 
 
