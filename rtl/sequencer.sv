@@ -9,12 +9,13 @@ module sequencer (
   output logic ready
 );
 
-  localparam int FAST_CYCLES  = 6;
-  localparam int CLAMP_CYCLES = 12;
+  localparam int FAST_CYCLES  = 12;
+  localparam int CLAMP_CYCLES = 15;
+  localparam int READY_CYCLES = 17;  // two cycles after the clamp opens, for the followers' last mV at ss_cold
 
   logic [1:0] sync;
-  logic [3:0] count;       // cycles since the synchroniser released
-  logic [3:0] count_next;
+  logic [4:0] count;       // cycles since the synchroniser released
+  logic [4:0] count_next;
   logic       fast_q;
   logic       clamp_q;
   logic       ready_q;
@@ -30,7 +31,7 @@ module sequencer (
 
   // COUNTER
 
-  assign count_next = sync[1] && count != CLAMP_CYCLES ? count + 1'b1 : count;
+  assign count_next = sync[1] && count != READY_CYCLES ? count + 1'b1 : count;
 
   always_ff @(posedge clk or posedge pd)
     if (pd) count <= '0;
@@ -38,8 +39,8 @@ module sequencer (
 
   // OUTPUT FLOPS
 
-  // fast covers counts 1 to 6, one edge after sync[1] rises: starting it with
-  // sync[1] would take a second flop sampling sync[0].
+  // fast covers counts 1 to FAST_CYCLES, one edge after sync[1] rises:
+  // starting it with sync[1] would take a second flop sampling sync[0].
   always_ff @(posedge clk or posedge pd)
     if (pd) begin
       fast_q  <= 1'b0;
@@ -47,8 +48,8 @@ module sequencer (
       ready_q <= 1'b0;
     end else begin
       fast_q  <= count_next != 0 && count_next <= FAST_CYCLES;
-      clamp_q <= count_next != CLAMP_CYCLES;
-      ready_q <= count_next == CLAMP_CYCLES;
+      clamp_q <= count_next < CLAMP_CYCLES;
+      ready_q <= count_next == READY_CYCLES;
     end
 
   // OUTPUTS

@@ -5,14 +5,17 @@ module sequencer_tb;
   localparam real PERIOD       = 10.0;
   localparam int  SYNC_CYCLES  = 2;
   localparam int  FAST_FIRST   = SYNC_CYCLES + 1;  // registered from the synchroniser output
-  localparam int  FAST_CYCLES  = 6;
-  localparam int  CLAMP_CYCLES = 12;
-  localparam int  WAKE_CYCLES  = SYNC_CYCLES + CLAMP_CYCLES;
-  localparam real READY_LIMIT  = 150.0;  // ns from pd falling
+  localparam int  FAST_CYCLES  = 12;
+  localparam int  CLAMP_CYCLES = 15;
+  localparam int  READY_CYCLES = 17;
+  localparam int  OPEN_FIRST   = SYNC_CYCLES + CLAMP_CYCLES;
+  localparam int  WAKE_CYCLES  = SYNC_CYCLES + READY_CYCLES;
+  localparam real READY_LIMIT  = 190.0;  // ns from pd falling; 200 less a cycle for a metastable first flop
 
   // {fast, fast_n, clamp, clamp_n, ready}
   localparam logic [4:0] HELD  = 5'b01100;
   localparam logic [4:0] BOOST = 5'b10100;
+  localparam logic [4:0] OPEN  = 5'b01010;
   localparam logic [4:0] READY = 5'b01011;
 
   logic clk      = 1'b0;
@@ -69,6 +72,7 @@ module sequencer_tb;
 
   function automatic logic [4:0] state_after(int edges);
     if (edges >= WAKE_CYCLES) return READY;
+    if (edges >= OPEN_FIRST) return OPEN;
     if (edges >= FAST_FIRST && edges < FAST_FIRST + FAST_CYCLES) return BOOST;
     return HELD;
   endfunction
