@@ -46,8 +46,8 @@ Findings on the plan
      - Serious
      - pd clears the synchroniser and the counter asynchronously and gates every output
      - Icarus bench in make check on the RTL and the gate netlist, pd pulses of 1 to 9 ns at five clock
-       phases and pd with the clock stopped. The transistor-level pulse in the wake bench is not run
-       yet (pending)
+       phases and pd with the clock stopped; a 5 ns pd pulse between clock edges inside the wake run at
+       every corner, project rows wake_pulse_*
    * - R6
      - A reference held on draws 26 uA in power-down
      - Serious
@@ -89,7 +89,7 @@ Findings on the plan
      - Supply ripple reaches out - ref above the replica's low-pass
      - Moderate
      - Package model and 100 pF of on-chip MIM decoupling in the function and wake benches
-     - function and wake at every corner; supply rejection in the datasheet (pending)
+     - function and wake at every corner; psrr at every corner (R16). The datasheet's curve is pending
 
 Cases from the second reading
 -----------------------------
@@ -114,3 +114,137 @@ Cases from the second reading
      - Moderate
      - pd must be held high until vdd is valid, as the port table states. No power-on reset is built
      - wake ramps the supply with pd high
+
+Review of the first cut
+-----------------------
+
+The schematic first cut (commit 8bb5080) was read and run at the five corners and at fourteen crossings of the
+ranges. The cases below changed the circuits or the benches; none eased a limit of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R14
+     - At fs, 1.62 V, 85 C with high resistors the bleed M6 sat 32 mV inside triode, and three more crossings
+       left it under 50 mV
+     - Serious
+     - Bleed at 144/0.75 um with half the degeneration, booster loads M3 half as wide again, masters and
+       replica alike (doc/failures/bleed-crossings.rst)
+     - ``make crossings`` (doc/crossings.md), headroom row at every corner
+   * - R15
+     - The function bench judged each bit 0.5 UI after its input edge with a 2 mV margin, which passes a
+       badly closed eye
+     - Serious
+     - Every phase from the input edge to 2 UI later is tried in 20 ps steps, bits are judged at the
+       widest opening with a margin of a quarter of the half-swing (at least 2 mV), and the opening is
+       printed as eye_pct
+     - function at every corner, project row eye_pct
+   * - R16
+     - With the detector's well on a clean node, out - ref followed vdd with a gain of 0.54 at 10 MHz and
+       0.82 at 100 MHz, because ref stopped copying the supply above the replica's low-pass
+     - Serious
+     - The replica's low-pass capacitor returns to vcore for 90% of its area, and the pb filter (25 kOhm,
+       2 pF to vcore) makes y's supply gain flat (doc/failures/supply-rejection.rst)
+     - psrr at every corner and at the crossings, project rows supply_rejection_10m and
+       supply_rejection_100m; the gain with the well on vdd is printed for the datasheet
+   * - R17
+     - The bandwidth falls with the average photocurrent (287 MHz at 150 uA at tt)
+     - Moderate
+     - None in the circuit. The datasheet is to state the range over which every row holds
+     - Pending with the datasheet
+   * - R18
+     - Zt dips 3.5% near 10 MHz
+     - Minor
+     - None needed at 1 Gb/s. The datasheet's AC curve is to start at 1 kHz
+     - Pending with the datasheet
+   * - R19
+     - A low-pass capacitor split at a fixed ratio missed 0.1 at 100 MHz because y's supply gain was not
+       flat (0.86, 0.64, 0.93 at 1, 10 and 100 MHz at ss_cold)
+     - Serious
+     - The dip came from the pb line, which now tracks vcore across the band. Once the core lost its
+       unscaled wire estimates, yraw tracked y within 0.02 to 400 MHz, so the split is 9:1 and no load was
+       added on yraw
+     - psrr at every corner, on the extracted core and at the crossings
+   * - R20
+     - The bench reference's diode sat on a clean source while its output device sat on vdd, so ripple
+       modulated iref
+     - Serious
+     - In psrr the diode sits on the same vdd. In function and wake it sits on a source that copies the
+       chip side of the package model, so its current stays out of the supply rows
+     - psrr, function and wake at every corner
+   * - R21
+     - M1 and its replica cannot be interleaved, because their bodies differ
+     - Moderate
+     - Side by side in one deep n-well, each in its own p-well; other pairs interleaved 12:3 about one
+       centre with a dummy at each end
+     - LVS of the core (signoff/core.toml)
+   * - R22
+     - The deep n-well couples supply ripple into in through about 30 fF
+     - Moderate
+     - The deep n-well is fed from vcore through 21 kOhm and 0.5 pF (XRW, XCW in core.sp). signoff's LVS
+       passes a cut tie, so scripts/check_dnw_tie.py checks it (pending row core-dnw-tie)
+     - psrr on the extracted core; ``make check-layout``
+   * - R23
+     - The CI budget was stale
+     - Moderate
+     - Budget from the measured times of the extracted runs: function about 450 s and wake about 170 s a
+       corner. The pd pulse rides in the wake run, and the layout fault reruns only the core's LVS
+     - The CPU and wall time that .ci/run prints, and bench_times per bench
+   * - R24
+     - At ss_cold ready rose 37 ns before out and ref settled, and the clamp let them drift 30 mV apart
+     - Moderate
+     - A transmission gate cuts each output from its follower while clamped, and the clamp ties out to ref.
+       ready rises two cycles after the clamp opens, 180 to 190 ns after release, and at the latest 200 ns
+       with a metastable first flip-flop (doc/failures/clamp-fight.rst, ready-before-settling.rst)
+     - wake at every corner, project rows clamp_mv and ready_after_settle_ns
+
+Review of the supply-rejection change
+-------------------------------------
+
+The change for R16 and R19 (the replica's split low-pass capacitor, the 25 kOhm pb filter, the wider bleed and
+booster loads, and the psrr bench, commits 0cedf39 to 6c40ec3) was read by a reviewer with the
+specification and the plan only, who ran it at the five corners, the crossings and 30 mismatch samples. Supply
+rejection was found met everywhere (at most 0.07 at 10 MHz and 0.05 at 100 MHz under mismatch at ss_cold).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The pb filter broke the wake-up: at ss_cold the outputs settled 478 ns after release and were 237 mV
+       off when ready rose, because the fast-start bypass of pb (a pfet_01v8 with its body on vdd) barely
+       conducted at pb's level
+     - Serious
+     - lvt bypasses for nb and pb, pb's a transmission gate with the PMOS body on pbm, each with a half-size
+       dummy (doc/failures/pb-filter-wake.rst)
+     - wake at every corner, rows wake_settle and wake_ready_after_settle
+   * - C2
+     - The wake bench took its final level inside the filter's tail, so it understated settling
+     - Moderate (bench)
+     - The tail is gone with C1. The final level is taken 270 ns after the second wake-up, and settling
+       that runs into the pd pulse is reported as the pulse's start, so it fails the row
+     - wake at every corner
+   * - C3
+     - Above 100 MHz the supply gain passes 0.1 (0.12 at 200 MHz and 0.39 at 500 MHz at ss_cold, extracted),
+       where the clock's harmonics sit
+     - Minor
+     - None in the circuit. The function bench runs with the clock on the package-fed supply, and the
+       datasheet is to give the whole curve
+     - function at every corner; datasheet (pending)
+   * - C4
+     - Supply rejection degrades with the average photocurrent (0.094 at 60 uA and 0.116 at 70 uA at
+       ss_cold, 10 MHz)
+     - Minor
+     - None. The datasheet's input-range statement is to include it
+     - Datasheet (pending)
