@@ -66,7 +66,8 @@ def read_config(path):
         raise TableError("%s has no [[spec]] row" % path)
 
     benches = [bench["name"] for bench in config.get("bench", [])]
-    return corners, rows, benches
+    drawn = sorted(cell["name"] for cell in config.get("cell", []) if cell.get("layout"))
+    return corners, rows, benches, drawn
 
 
 # SIGNOFF OUTPUT
@@ -236,7 +237,7 @@ def limit_text(row):
     return " and ".join(parts) + unit_suffix(row)
 
 
-def render(config, corners, rows, benches, results, run, commit):
+def render(config, corners, rows, benches, drawn, results, run, commit):
     netlists = sorted({cell["netlist"] for result in results for cell in result["cells"]})
     misses = [(result["row"], cell) for result in results for cell in result["misses"]]
     project_rows = [row["name"] for row in rows if row["name"] in PROJECT_ROWS]
@@ -249,9 +250,15 @@ def render(config, corners, rows, benches, results, run, commit):
     else:
         outcome = "%d figures miss their limits" % len(misses)
     lines = ["# Crossings of the ranges", ""]
+    # signoff labels a run by its schematic cells, so a drawn cell is named from the configuration.
+    if drawn:
+        source = ("the extracted layout of %s with the other blocks as schematic (signoff labels these runs %s)"
+                  % (" and ".join(drawn), " and ".join(netlists)))
+    else:
+        source = "the %s netlist" % " and ".join(netlists)
     lines.append("We run the short benches (%s) once at %d crossings of the process, supply, temperature and passive "
-                 "ranges that the sign-off corners leave out. Every figure below comes from the %s netlist, and %s."
-                 % (", ".join(benches), len(corners), " and ".join(netlists), outcome))
+                 "ranges that the sign-off corners leave out. Every figure below comes from %s, and %s."
+                 % (", ".join(benches), len(corners), source, outcome))
     lines.append("")
     if len(project_rows) == 1:
         lines += ["The limits are the specification's, except for %s, which is the project's own." % project_rows[0], ""]
@@ -323,12 +330,12 @@ def main(argv):
     args = parser.parse_args(argv)
 
     try:
-        corners, rows, benches = read_config(args.config)
+        corners, rows, benches, drawn = read_config(args.config)
         values = read_values(os.path.join(args.run, "spec", "values.csv"), corners, rows)
         run, statuses = read_report(os.path.join(args.run, "report.json"), rows)
         results = judge(rows, values, statuses)
         config = os.path.relpath(os.path.abspath(args.config), ROOT)
-        text = render(config, corners, rows, benches, results, run, commit_text())
+        text = render(config, corners, rows, benches, drawn, results, run, commit_text())
     except TableError as error:
         print("crossings_table: %s" % error, file=sys.stderr)
         return 1

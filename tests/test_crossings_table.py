@@ -67,8 +67,22 @@ class Table(unittest.TestCase):
         with open(os.path.join(GOOD, "expected.md")) as stream:
             self.assertEqual(COMMIT.sub("on commit `COMMIT`.", text), stream.read())
 
+    def test_drawn_cell_is_named(self):
+        config = os.path.join(self.folder, "drawn.toml")
+        with open(CONFIG) as stream:
+            text = stream.read()
+        with open(config, "w") as stream:
+            stream.write(text + '\n[[cell]]\nname = "core"\nlayout = "build/layout/core.mag"\nparasitics = "c"\n')
+        with contextlib.redirect_stderr(io.StringIO()):
+            status = crossings_table.main(["--config", config, "--run", self.run_dir, "--out", self.out])
+        self.assertEqual(status, 0)
+        with open(self.out) as stream:
+            text = stream.read()
+        self.assertIn("comes from the extracted layout of core with the other blocks as schematic", text)
+        self.assertNotIn("comes from the schematic netlist", text)
+
     def test_known_margins(self):
-        corners, rows, _ = crossings_table.read_config(CONFIG)
+        corners, rows, _, _ = crossings_table.read_config(CONFIG)
         values = crossings_table.read_values(self.values, corners, rows)
         _, statuses = crossings_table.read_report(self.report, rows)
         results = {result["row"]["name"]: result for result in crossings_table.judge(rows, values, statuses)}
