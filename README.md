@@ -17,43 +17,37 @@ Fienrx is a regulated-cascode (RGC) transimpedance front end for a monolithic sh
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | in | input | 0.55 to 0.67 V | Detector anode; photocurrent flows into the pin |
-| out | output | 0.24 to 0.95 V, dark | Signal output into a PMOS-input limiting amplifier |
+| out | output | 0.24 to 0.95 V, dark | Signal output into a PMOS-input limiting amplifier. While clamped it is cut from its follower and tied to ref |
 | ref | output | as out | Replica reference output |
 | iref | input | 0.67 to 0.80 V | 20 uA sourced into the pin from a reference that stays on; the pin floats to vdd in power-down |
 | clk | input | CMOS | 100 MHz clock |
 | pd | input | CMOS | Power-down, active high, asynchronous. Must be held high while vdd ramps up |
-| ready | output | CMOS | High once out and ref are released |
+| ready | output | CMOS | High once out and ref are released and within 5 mV of their final levels |
 | vdd, vss | supply | 1.62 to 1.98 V | One supply for analog and logic, with 100 pF of decoupling on chip |
 
-The levels are those of the op bench at the five corners. No power-on reset is built, so a supply ramp with pd low leaves the counter in an undefined state. The wake-up figures assume the bench reference, a kit PMOS mirror with 1 pF on the pin, whose charge helps the nb line up after release.
+The levels are those of the op bench at the five corners. No power-on reset is built, so a supply ramp with pd low leaves the counter in an undefined state. The wake-up figures assume the bench reference, a kit PMOS mirror with 1 pF on the pin, whose charge helps the nb line up after release. ready rises 180 to 190 ns after pd falls, depending on the clock phase, and at the latest 200 ns when the first synchroniser flip-flop goes metastable.
 
 ## Results
 
-Figures from `signoff run signoff/fienrx.toml` on commit a4cbd9b, at tt and at the worst of the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot). Every figure is from the schematic, with estimated wire loads; the core is not drawn yet.
+RESULTS_TABLE
 
-| Row | Limit | tt | Worst | Corner |
-|---|---|---|---|---|
-| Transimpedance, Cj 400 fF | at least 60 dBOhm | 64.5 | 62.8 | ff_hot |
-| Bandwidth, Cj 400 fF | at least 500 MHz | 1073 | 858 | ff_hot |
-| Bandwidth at tt (stretch) | at least 800 MHz | 1073 | | |
-| Input noise to 500 MHz | at most 300 nA | 150 | 172 | ff_hot |
-| Overshoot, Cj 25 fF | at most 10% | 0.6 | 2.9 | ss_cold |
-| Overshoot, Cj 400 fF | at most 10% | 1.2 | 5.4 | ss_cold |
-| Dark offset sigma, 30 samples (stretch) | at most 10 mV | 9.6 | | |
-| RGC phase margin | at least 45 deg | 86.6 | 86.6 | ff_cold |
-| Feedback phase margin | at least 45 deg | 88.8 | 81.7 | ss_cold |
-| Supply current | at most 5 mA | 2.43 | | |
-| Power-down current | at most 10 uA | | 1.69 | ff_hot |
-| Release to ready | at most 200 ns | 131.8 | 132.0 | ss_cold |
-| Release to out and ref within 5 mV | at most 200 ns | 133.6 | 168.5 | ss_cold |
-| PRBS7 bit errors, 127 bits at 1 Gb/s | 0 | 0 | 0 | every corner |
-| Headroom, V_DS - V_DSAT (project row) | at least 50 mV | 265 | 75 | ss_cold |
+## Drawn core
 
-The model, the sequencer's signoff benches and its stock flow are not built yet, so their rows stand open in `signoff/pending` with everything else that is not built.
+The RGC, the Rf stage and the replica are drawn as one core by `layout/core.tcl`, a Magic script that places the kit's device generators by coordinates. Main and replica devices of M2, M3, M5 and M6 share rows of 15 units with the replica's at positions 5, 8 and 11 and a dummy at each end. The resistor pairs are arrays of unit strips with the main's between the replica's. M1 and its replica sit side by side in one deep n-well, each in its own p-well, and the deep n-well is fed from vcore through a 21 kOhm and 0.5 pF filter. `signoff run signoff/core.toml` checks DRC in KLayout and Magic, LVS in Netgen and the core's own bandwidth row on the extraction, and plants one layout fault (a replica unit of M5 drawn as a main unit), which LVS catches.
+
+![Drawn core](doc/core_layout.png)
+
+The extraction puts 63 fF of wiring on in, 79 fF on x and 53 fF on y, more than the plan's estimates of 20, 30 and 20 fF, mostly as coupling between neighbouring source and drain columns. Every row of signoff/fienrx.toml simulates this extraction for the core, with the other blocks as schematic. The loop bench breaks both loops inside the schematic blocks rgc and tia_stage, so make writes the extracted wiring on in, x, y, g1 and sb into build/loop/wire_caps.sp (scripts/node_caps.py), and the bench adds it as grounded capacitors. The op bench builds the chain from the same schematic blocks to reach each device by name, which gives the same operating point, because the extraction adds only capacitance.
+
+signoff's LVS passes a deep n-well whose tie is cut, since the floating well extracts as a node with no device. `make check-layout` runs scripts/check_dnw_tie.py on the extraction, and on a copy with the tie cut, which it must refuse. The row core-dnw-tie in signoff/pending records this.
+
+## Crossings
+
+`make crossings` runs the op, ac, step, loop and psrr benches at 14 crossings of the ranges (fs and sf, slow process with low passives, fast process with high passives, at both supplies and temperatures) outside CI, and scripts/crossings_table.py writes doc/crossings.md from that run.
 
 ## Use
 
-Build the sequencer netlist and characterise the main benches at tt:
+Build the sequencer netlist, the drawn core, its extraction and the loop bench's wiring, and characterise the main benches at tt:
 
 ```
 make
@@ -66,7 +60,7 @@ Run the tests and the whole sign-off, then print the pending list:
 make check
 ```
 
-`make check` is what `.ci/run` calls. It needs the tools of this machine on the path (ngspice, Yosys, Icarus Verilog and `signoff`) and the SKY130 kit under `$PDK_ROOT`.
+`make check` is what `.ci/run` calls. It needs the tools of this machine on the path (ngspice, Yosys, Icarus Verilog, Magic, Netgen, KLayout and `signoff`) and the SKY130 kit under `$PDK_ROOT`. `make crossings` and `make layout-png` are not part of it.
 
 ## Sign-off
 
@@ -79,7 +73,9 @@ The project needs `signoff`, the sign-off command installed on the machine. It r
 | circuits | One subcircuit a file: rgc, tia_stage, replica, core, sf_buffer, bias, and the top fienrx.sp |
 | rtl | The sequencer in SystemVerilog |
 | benches | ngspice decks, the detector, LA input and reference models, and the PRBS7 pattern written by scripts/prbs_pwl.py |
-| scripts | Synthesis of the sequencer and its SPICE netlist, the pattern generator, bench run times |
-| tests | Icarus bench of the sequencer and tests of the scripts; tests/cases holds their inputs |
-| doc | Design review and notes on design failures |
+| scripts | Synthesis of the sequencer and its SPICE netlist, the pattern generator, bench run times, the crossings table, the deep n-well check and the node capacitance of the extraction |
+| layout | The Magic script of the core and the KLayout script of its picture |
+| crossings | The configuration of the crossing run |
+| tests | Icarus bench of the sequencer and tests of the scripts; tests/cases holds their inputs, tests/faults the planted faults |
+| doc | Design review, the crossing table, the layout picture and notes on design failures |
 | signoff | Configuration, the locked limits and the pending list |
