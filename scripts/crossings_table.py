@@ -204,10 +204,11 @@ def git(*arguments):
     return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
 
 
-def commit_text():
+def commit_text(out):
+    # The table's own earlier version does not count as a change to the tree it describes.
     try:
         head = git("rev-parse", "--short", "HEAD")
-        changes = git("status", "--porcelain")
+        changes = git("status", "--porcelain", "--", ".", ":(exclude)%s" % os.path.relpath(os.path.abspath(out), ROOT))
     except (OSError, subprocess.CalledProcessError) as error:
         raise TableError("cannot read the commit: %s" % error)
     if not head:
@@ -335,7 +336,7 @@ def main(argv):
         run, statuses = read_report(os.path.join(args.run, "report.json"), rows)
         results = judge(rows, values, statuses)
         config = os.path.relpath(os.path.abspath(args.config), ROOT)
-        text = render(config, corners, rows, benches, drawn, results, run, commit_text())
+        text = render(config, corners, rows, benches, drawn, results, run, commit_text(args.out))
     except TableError as error:
         print("crossings_table: %s" % error, file=sys.stderr)
         return 1
