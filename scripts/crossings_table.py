@@ -208,11 +208,13 @@ def commit_text(out):
     # The table's own earlier version does not count as a change to the tree it describes.
     try:
         head = git("rev-parse", "--short", "HEAD")
-        changes = git("status", "--porcelain", "--", ".", ":(exclude)%s" % os.path.relpath(os.path.abspath(out), ROOT))
+        changes = git("status", "--porcelain")
+        own = os.path.relpath(os.path.abspath(out), ROOT)
     except (OSError, subprocess.CalledProcessError) as error:
         raise TableError("cannot read the commit: %s" % error)
     if not head:
         raise TableError("git gave no commit")
+    changes = [line for line in changes.splitlines() if line.split(None, 1)[-1] != own]
     return "`%s` + uncommitted changes" % head if changes else "`%s`" % head
 
 
