@@ -193,8 +193,9 @@ ranges. The cases below changed the circuits or the benches; none eased a limit 
    * - R23
      - The CI budget was stale
      - Moderate
-     - Budget from the measured times of the extracted runs: function about 450 s and wake about 170 s a
-       corner. The pd pulse rides in the wake run, and the layout fault reruns only the core's LVS
+     - Budget from the measured times of the extracted runs: function up to 345 s and wake up to 171 s a
+       corner in CI. The pd pulse rides in the wake run, and the layout fault reruns only the core's LVS.
+       The CI run of commit 23445b4 took 466 s of wall time and 41 CPU minutes on 8 cores
      - The CPU and wall time that .ci/run prints, and bench_times per bench
    * - R24
      - At ss_cold ready rose 37 ns before out and ref settled, and the clamp let them drift 30 mV apart

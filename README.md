@@ -16,8 +16,8 @@ Fienrx is a regulated-cascode (RGC) transimpedance front end for a monolithic sh
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
-| in | input | 0.55 to 0.67 V | Detector anode; photocurrent flows into the pin |
-| out | output | 0.24 to 0.95 V, dark | Signal output into a PMOS-input limiting amplifier. While clamped it is cut from its follower and tied to ref |
+| in | input | 0.55 to 0.66 V | Detector anode; photocurrent flows into the pin |
+| out | output | 0.24 to 0.94 V, dark | Signal output into a PMOS-input limiting amplifier. While clamped it is cut from its follower and tied to ref |
 | ref | output | as out | Replica reference output |
 | iref | input | 0.67 to 0.80 V | 20 uA sourced into the pin from a reference that stays on; the pin floats to vdd in power-down |
 | clk | input | CMOS | 100 MHz clock |
@@ -29,7 +29,37 @@ The levels are those of the op bench at the five corners. No power-on reset is b
 
 ## Results
 
-RESULTS_TABLE
+Figures from the `.ci/run` of commit 23445b4 on a clean clone (`signoff run signoff/fienrx.toml` and `signoff run signoff/core.toml`), at tt and at the worst of the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot). The source column says what was simulated: the extracted core with the buffers, bias and sequencer as schematic, or the schematic blocks. The run ended SIGNOFF PASS for the core and SIGNOFF OPEN for the front end, with only the rows of signoff/pending open.
+
+| Row | Limit | tt | Worst | Corner | Source |
+|---|---|---|---|---|---|
+| Transimpedance, Cj 400 fF | at least 60 dBOhm | 64.4 | 62.8 | ff_hot | extracted core |
+| Bandwidth, Cj 400 fF | at least 500 MHz | 909 | 758 | ss_hot | extracted core |
+| Bandwidth at tt (stretch) | at least 800 MHz | 909 | | | extracted core |
+| Core alone to y, Cj 400 fF (core.toml) | at least 500 MHz | 964 | 836 | ff_hot | extracted core |
+| Input noise to 500 MHz | at most 300 nA | 147 | 172 | ff_hot | extracted core |
+| Overshoot, Cj 25 fF | at most 10% | 0.01 | 2.4 | ss_cold | extracted core |
+| Overshoot, Cj 400 fF | at most 10% | 1.9 | 5.7 | ss_cold | extracted core |
+| RGC phase margin, 25 and 400 fF | at least 45 deg | 79.1 | 79.1 | tt | schematic blocks with extracted wiring |
+| Feedback phase margin, 25 and 400 fF | at least 45 deg | 88.5 | 82.2 | ss_cold | schematic blocks with extracted wiring |
+| Supply current | at most 5 mA | 2.44 | | | extracted core |
+| Power-down current | at most 10 uA | | 1.82 | ff_hot | extracted core |
+| Release to ready | at most 200 ns | 181.8 | 182.0 | ss_cold | extracted core |
+| Release to out and ref within 5 mV | at most 200 ns | 162.8 | 173.5 | ff_hot | extracted core |
+| Ready after settling (project row) | at least 0 ns | 19.0 | 8.1 | ff_hot | extracted core |
+| out - ref while clamped (project row) | at most 5 mV | 0.11 | 0.14 | ff_hot | extracted core |
+| End of a 5 ns pd pulse to ready (project row) | at most 200 ns | 183.8 | 184.1 | ss_cold | extracted core |
+| End of a 5 ns pd pulse to settled (project row) | at most 200 ns | 165.6 | 165.8 | ss_hot | extracted core |
+| PRBS7 bit errors, 127 bits at 1 Gb/s | 0 | 0 | 0 | every corner | extracted core |
+| Eye opening at the eye centre (project row) | at least 50% | 94.9 | 93.6 | ss_hot | extracted core |
+| Gain from vdd to out - ref at 10 MHz (project row) | at most 0.1 | 0.032 | 0.053 | ss_cold | extracted core |
+| Gain from vdd to out - ref at 100 MHz (project row) | at most 0.1 | 0.048 | 0.062 | ss_cold | extracted core |
+| Headroom, V_DS - V_DSAT (project row) | at least 50 mV | 364 | 102 | ss_cold | schematic blocks (operating point) |
+| Dark offset sigma, 30 samples (stretch) | at most 10 mV | 6.1 | | | extracted core |
+
+The dark offset sigma was 9.6 mV on the first cut's schematic and is 8.1 mV on the current schematic (`signoff sim signoff/fienrx.toml offset --corner tt --samples 30 --schematic`); the extracted core draws each finger unit's mismatch on its own, which gives 6.1 mV. The whole check took 466 s of wall time and 41 CPU minutes on 8 cores, the function bench up to 345 s a corner.
+
+The model, the sequencer's signoff benches and its stock flow, the circuit and logic faults, the Cj sweep and the datasheet are not built yet, so their rows stand open in `signoff/pending`.
 
 ## Drawn core
 
