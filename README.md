@@ -67,6 +67,8 @@ The RGC, the Rf stage and the replica are drawn as one core by `layout/core.tcl`
 
 ![Drawn core](doc/core_layout.png)
 
+The picture is rendered from the GDS by layout/render.py (`make layout-png`).
+
 The extraction puts 63 fF of wiring on in, 79 fF on x and 53 fF on y, more than the plan's estimates of 20, 30 and 20 fF, mostly as coupling between neighbouring source and drain columns. Every row of signoff/fienrx.toml simulates this extraction for the core, with the other blocks as schematic. The loop bench breaks both loops inside the schematic blocks rgc and tia_stage, so make writes the extracted wiring on in, x, y, g1 and sb into build/loop/wire_caps.sp (scripts/node_caps.py), and the bench adds it as grounded capacitors. The op bench builds the chain from the same schematic blocks to reach each device by name, which gives the same operating point, because the extraction adds only capacitance.
 
 signoff's LVS passes a deep n-well whose tie is cut, since the floating well extracts as a node with no device. `make check-layout` runs scripts/check_dnw_tie.py on the extraction, and on a copy with the tie cut, which it must refuse. The row core-dnw-tie in signoff/pending records this.
