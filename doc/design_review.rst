@@ -209,9 +209,9 @@ Review of the supply-rejection change
 -------------------------------------
 
 The change for R16 and R19 (the replica's split low-pass capacitor, the 25 kOhm pb filter, the wider bleed and
-booster loads, and the psrr bench, commits 0cedf39 to 6c40ec3) was read by a reviewer with the
-specification and the plan only, who ran it at the five corners, the crossings and 30 mismatch samples. Supply
-rejection was found met everywhere (at most 0.07 at 10 MHz and 0.05 at 100 MHz under mismatch at ss_cold).
+booster loads, and the psrr bench, commits 0cedf39 to 6c40ec3) was reviewed against the specification and the
+plan alone, and run at the five corners, the crossings and 30 mismatch samples. Supply rejection was found
+met everywhere (at most 0.07 at 10 MHz and 0.05 at 100 MHz under mismatch at ss_cold).
 
 .. list-table::
    :header-rows: 1
