@@ -49,6 +49,13 @@ class Table(unittest.TestCase):
     def use_values(self, case):
         shutil.copy(os.path.join(CASES, case, "values.csv"), self.values)
 
+    def edit_values(self, old, new):
+        with open(self.values) as stream:
+            text = stream.read()
+        self.assertIn(old, text)
+        with open(self.values, "w") as stream:
+            stream.write(text.replace(old, new))
+
     def edit_report(self, change):
         with open(self.report) as stream:
             report = json.load(stream)
@@ -137,17 +144,11 @@ class Table(unittest.TestCase):
         self.expect_failure("values.csv line 6: 3 fields")
 
     def test_unread_value_fails(self):
-        with open(self.values) as stream:
-            text = stream.read()
-        with open(self.values, "w") as stream:
-            stream.write(text.replace("cross,64,dBohm", "cross,64.0.1,dBohm"))
+        self.edit_values("cross,64,dBohm", "cross,64.0.1,dBohm")
         self.expect_failure("cannot read value '64.0.1'")
 
     def test_unknown_corner_fails(self):
-        with open(self.values) as stream:
-            text = stream.read()
-        with open(self.values, "w") as stream:
-            stream.write(text.replace("fast_hot,60,", "fast_cold,60,"))
+        self.edit_values("fast_hot,60,", "fast_cold,60,")
         self.expect_failure("unknown corner in 'fast_cold'")
 
     def test_empty_run_fails(self):
