@@ -10,6 +10,7 @@ all: sequencer layout loop-wiring
 include mk/sequencer.mk
 include mk/crossings.mk
 include mk/layout.mk
+include mk/cj_sweep.mk
 
 # TESTS
 
@@ -18,6 +19,8 @@ test: check-sequencer check-layout
 	python3 tests/test_bench_times.py
 	python3 tests/test_crossings_table.py
 	python3 tests/test_node_caps.py
+	python3 tests/test_response.py
+	python3 tests/test_cj_sweep.py
 
 check: all test signoff
 

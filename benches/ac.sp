@@ -6,14 +6,17 @@ Fienrx transimpedance and bandwidth
 .include reference.sp
 .include awake_chain.sp
 
+.param iph=0
+
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
-Ij vdd junction dc 0 ac 1
+Ij vdd junction dc {iph} ac 1
 Xchain junction out ref vdd vref vdd awake_chain
 
 .control
 save out
-ac dec 50 1meg 10g
+ac dec 50 1k 10g
+wrdata transimpedance.txt v(out)
 let zt = vm(out)
 meas ac zt_lf find zt at=1meg
 let edge = zt_lf/sqrt(2)
