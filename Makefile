@@ -11,6 +11,7 @@ include mk/sequencer.mk
 include mk/crossings.mk
 include mk/layout.mk
 include mk/cj_sweep.mk
+include mk/datasheet.mk
 
 # TESTS
 
@@ -21,6 +22,7 @@ test: check-sequencer check-layout
 	python3 tests/test_node_caps.py
 	python3 tests/test_response.py
 	python3 tests/test_cj_sweep.py
+	python3 tests/test_datasheet_plots.py
 
 check: all test signoff
 

@@ -41,6 +41,7 @@ save out ref pattern ready
 tran 20p 430n 0 20p
 meas tran ready_at when v(ready)=0.9 rise=1
 linearize out ref pattern
+wrdata function.txt v(out) v(ref)
 let level = v(ref) - v(out)
 let expected = v(pattern)
 

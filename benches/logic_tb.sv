@@ -340,8 +340,9 @@ module logic_tb;
     hold(200.0, HELD, "clock stopped with pd high");
     pd = 1'b0;
     hold(400.0, HELD, "released with the clock stopped");
-    check(near(reference, REF_DARK), $sformatf("ref %.2f mV from REF_DARK 400 ns after pd fell",
-                                               (reference - REF_DARK) * 1.0e3));
+    check(near(reference, REF_PD) && near(out, REF_PD),
+          $sformatf("out %.2f mV and ref %.2f mV from REF_PD 400 ns after pd fell, with the clamp on",
+                    (out - REF_PD) * 1.0e3, (reference - REF_PD) * 1.0e3));
     clock_on = 1'b1;
     follow_wake();
 

@@ -11,6 +11,8 @@ Fienrx loop gains by Tian probes
 * grounded capacitors, which make takes from the extraction.
 .include ../build/loop/wire_caps.sp
 
+.param iph=0
+
 vdd vdd 0 {vdd}
 vpd pd 0 0
 vfast fast 0 0
@@ -20,6 +22,7 @@ vclamp_n clamp_n 0 {vdd}
 vref vref 0 {vdd}
 Xreference iref vdd vref reference
 Xdetector in junction vdd detector
+Ij vdd junction dc {iph}
 Xbias iref pd fast fast_n nb pb pbb vcore vdd 0 bias
 Xbuffer y out nb clamp clamp_n hold vdd 0 sf_buffer
 Xla out vdd la_input

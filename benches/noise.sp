@@ -6,9 +6,11 @@ Fienrx input-referred noise current
 .include reference.sp
 .include awake_chain.sp
 
+.param iph=0
+
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
-Ij vdd junction dc 0 ac 1
+Ij vdd junction dc {iph} ac 1
 Xchain junction out ref vdd vref vdd awake_chain
 
 .control

@@ -12,6 +12,7 @@ Fienrx operating point and headroom
 * the core to reach each device by name. Extraction adds only capacitance, so the operating point is
 * the same.
 .param cj=400f
+.param iph=0
 vdd vdd 0 {vdd}
 vpd pd 0 0
 vfast fast 0 0
@@ -20,6 +21,7 @@ vclamp clamp 0 0
 vclamp_n clamp_n vdd 0
 Xreference iref vdd vdd reference
 Xdetector in junction vdd detector
+Ij vdd junction dc {iph}
 Xrgc in in x pbb vcore 0 rgc
 Xtia x x y pb vcore 0 tia_stage
 Xreplica yr pb pbb vcore 0 replica

@@ -6,14 +6,17 @@ Fienrx step response
 .include reference.sp
 .include awake_chain.sp
 
+.param iph=0
+
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
-Ij vdd junction pwl(0 0 10n 0 10.05n 10u)
+Ij vdd junction pwl(0 {iph} 10n {iph} 10.05n {iph+10u})
 Xchain junction out ref vdd vref vdd awake_chain
 
 .control
 save out
 tran 5p 30n 0 5p
+wrdata step.txt v(out)
 meas tran before avg v(out) from=8n to=10n
 meas tran after avg v(out) from=26n to=30n
 meas tran low min v(out) from=10n to=30n

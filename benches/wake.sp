@@ -42,6 +42,7 @@ Xla_ref ref vdd la_input
 .control
 save ready out ref pd xdut.clamp
 tran 50p 850n 0 200p
+wrdata wake.txt v(pd) v(ready) v(out) v(ref)
 
 * EVENTS
 meas tran released when v(pd)=0.9 fall=1

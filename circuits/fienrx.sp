@@ -9,5 +9,5 @@ Xbias iref pd fast fast_n nb pb pbb vcore vdd vss bias
 
 .subckt fienrx in out ref iref clk pd ready vdd vss
 Xanalog in out ref iref pd fast fast_n clamp clamp_n vdd vss fienrx_analog
-Xsequencer clk pd fast fast_n clamp clamp_n ready vdd vss sequencer
+Xsequencer clamp clamp_n clk fast fast_n pd ready vss vdd sequencer
 .ends fienrx

@@ -46,12 +46,8 @@ module front_end_model (
   bit  nan_reported = 1'b0;
 
   real now;
-  real release_time = 0.0;
-  real open_time    = 0.0;
-  real ref_start    = REF_DARK;  // a model started with pd low is taken as long awake
-  real open_level   = OUT_DARK;
+  real open_time = -1.0;  // s; a model started with pd low is taken as long awake
   real ref_level;
-  bit  down = 1'b0;
   bit  shut = 1'b0;
 
   // MATRIX EXPONENTIAL
@@ -201,31 +197,24 @@ module front_end_model (
 
   // WAKE-UP LEVELS
 
-  // An unknown pd or clamp counts as high, so a part not yet under control shows its power-down
-  // levels. The exponentials restart at the edge itself, not at the last step before it.
+  // The clamp cuts both outputs from their followers and ties them together, so they hold the
+  // power-down level until it opens and then settle to their dark levels. An unknown pd or clamp
+  // counts as high, so a part not yet under control shows its power-down levels. The exponentials
+  // start at the edge itself, not at the last step before it.
   always @(built, step_count, pd, clamp) begin
     now = $realtime;
     now = now / 1s;
 
-    if (pd !== 1'b0) begin
-      down = 1'b1;
-    end else if (down) begin
-      down = 1'b0;
-      release_time = now;
-      ref_start = REF_PD;
-    end
-    ref_level = down ? REF_PD : REF_DARK + (ref_start - REF_DARK) * $exp(-(now - release_time) / TAU_REF);
-
-    if (clamp !== 1'b0 || down) begin
+    if (pd !== 1'b0 || clamp !== 1'b0) begin
       shut = 1'b1;
     end else if (shut) begin
       shut = 1'b0;
       open_time = now;
-      open_level = ref_level;
     end
 
+    ref_level = shut ? REF_PD : REF_DARK + (REF_PD - REF_DARK) * $exp(-(now - open_time) / TAU_REF);
     \ref = ref_level;
-    out = shut ? ref_level : OUT_DARK + (open_level - OUT_DARK) * $exp(-(now - open_time) / TAU_OUT) + signal;
+    out = shut ? REF_PD : OUT_DARK + (REF_PD - OUT_DARK) * $exp(-(now - open_time) / TAU_OUT) + signal;
   end
 
 endmodule

@@ -157,8 +157,12 @@ echo "input_noise = $&input_noise"
 
 
 def wake_run(folder):
-    """The first wake-up after power-down, with the sequencer and the whole chain as transistors."""
-    release, end = 20e-9, 520e-9
+    """A power-down and wake-up from the awake state, with the sequencer and the chain as transistors.
+
+    The operating point leaves the outputs clamped at a level that only leakage sets, so a first
+    wake-up comes before the power-down whose levels the model takes.
+    """
+    first_release, fall, release, end = 10e-9, 260e-9, 280e-9, 600e-9
     deck = deck_header("Fienrx model fit, wake-up",
                        ["circuits/fienrx.sp", "benches/detector.sp", "benches/la_input.sp",
                         "benches/reference.sp"])
@@ -167,7 +171,8 @@ vdd vdd 0 {{vdd}}
 vref vref 0 {{vdd}}
 Xreference iref vdd vref reference
 Vclk clk_source 0 pulse(0 {{vdd}} 2n 200p 200p 4.8n 10n)
-Vpd pd_source 0 pwl(0 {{vdd}} {release} {{vdd}} {release + 200e-12} 0)
+Vpd pd_source 0 pwl(0 {{vdd}} {first_release} {{vdd}} {first_release + 200e-12} 0 {fall} 0 {fall + 200e-12} {{vdd}}
++ {release} {{vdd}} {release + 200e-12} 0)
 Xclk_buffer clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 Xpd_buffer pd_source 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
 Xdetector in junction vdd detector
@@ -178,13 +183,13 @@ Xla_ref ref vdd la_input
 .control
 save out ref pd xdut.clamp
 tran 50p {end} 0 200p
-meas tran released when v(pd)=0.9 fall=1
-meas tran opened when v(xdut.clamp)=0.9 fall=1
+meas tran released when v(pd)=0.9 fall=1 from={fall + 1e-9}
+meas tran opened when v(xdut.clamp)=0.9 fall=1 from={release}
 meas tran ref_pd find v(ref) at={release}
 meas tran ref_open find v(ref) at=opened
 meas tran out_final avg v(out) from={end - 50e-9} to={end}
 meas tran ref_final avg v(ref) from={end - 50e-9} to={end}
-let ref_settled = vecmax((abs(v(ref) - ref_final) gt {SETTLE_BAND})*time)
+let ref_settled = vecmax((abs(v(ref) - ref_final) gt {SETTLE_BAND})*(time ge opened)*time)
 let out_settled = vecmax((abs(v(out) - out_final) gt {SETTLE_BAND})*(time ge opened)*time)
 echo "released = $&released"
 echo "opened = $&opened"
@@ -236,7 +241,7 @@ def fit(folder):
     gain, natural, quality = response.fit_two_poles(frequencies, amplifier, 1.5 * edge)
 
     wake = wake_run(folder)
-    tau_ref = settling_time_constant(wake["ref_pd"], awake["ref_dark"], wake["ref_settled"] - wake["released"])
+    tau_ref = settling_time_constant(wake["ref_open"], awake["ref_dark"], wake["ref_settled"] - wake["opened"])
     tau_out = settling_time_constant(wake["ref_open"], awake["out_dark"], wake["out_settled"] - wake["opened"])
 
     density = awake["input_noise"] / math.sqrt(NOISE_BAND[1] - NOISE_BAND[0])
@@ -253,8 +258,8 @@ def fit(folder):
         ("Q", quality, "quality factor of the two amplifier poles"),
         ("OUT_DARK", awake["out_dark"], "V, out when awake and dark"),
         ("REF_DARK", awake["ref_dark"], "V, ref when awake and dark"),
-        ("REF_PD", wake["ref_pd"], "V, ref (and out, clamped to it) in power-down"),
-        ("TAU_REF", tau_ref, "s, ref settling from the fall of pd"),
+        ("REF_PD", wake["ref_pd"], "V, out and ref in power-down and under the clamp"),
+        ("TAU_REF", tau_ref, "s, ref settling after the clamp opens"),
         ("TAU_OUT", tau_out, "s, out settling after the clamp opens"),
         ("NOISE_DENSITY", density, "A/sqrt(Hz), input-referred white noise current"),
     ]

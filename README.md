@@ -59,7 +59,30 @@ Figures from the `.ci/run` of commit 23445b4 on a clean clone (`signoff run sign
 
 The dark offset sigma was 9.6 mV on the first cut's schematic and is 8.1 mV on the current schematic (`signoff sim signoff/fienrx.toml offset --corner tt --samples 30 --schematic`); the extracted core draws each finger unit's mismatch on its own, which gives 6.1 mV. The whole check took 466 s of wall time and 41 CPU minutes on 8 cores, the function bench up to 345 s a corner.
 
-The model, the sequencer's signoff benches and its stock flow, the circuit and logic faults, the Cj sweep and the datasheet are not built yet, so their rows stand open in `signoff/pending`.
+## Behavioural model
+
+model/fienrx_model.sv is a real-number model of the front end for chip simulation in Icarus. It contains the sequencer's RTL and model/front_end_model.sv, which carries the detector branch (Cj, Rs, and Cn0, Rp, Rpd with its DC block), the amplifier's input resistance, two amplifier poles and the low-frequency transimpedance, white input noise from a seeded generator, the dark levels of out and ref (their difference is the dark offset), and the wake-up: both outputs sit at the power-down level while pd or the clamp is on, and settle to their dark levels once the clamp opens. The model is a state-space system that is discretised exactly for an input held over each step, so any step is stable.
+
+The parameters come from an include file, fienrx_params.svh, which scripts/model_fit.py writes for one corner from runs of the transistors: an AC run of the awake chain with the extracted core (transimpedance, input resistance at 1 MHz, dark levels), a .noise run (input noise to 500 MHz, spread evenly over that band), and a power-down and wake-up of the whole front end with the sequencer as its routed netlist (power-down level, settling after the clamp opens). The fit divides the detector's current division out of the transimpedance and fits two poles to the magnitude of the rest up to 1.5 times its -3 dB edge. scripts/response.py holds the bandwidth, overshoot and two-pole fit, with tests on known one-pole and two-pole responses.
+
+The model bench (`model` in signoff/fienrx.toml) fits the model at each corner, drives the model with tones at the AC run's frequencies (benches/model_tones.sv) and prints the model's bandwidth against the transistors'. The logic bench (`logic`) fits the model at tt and runs benches/logic_tb.sv, a self-checking bench of the sequencer's RTL around the model: wake-ups at several clock phases, pd pulses down to 5 ns between clock edges, the clock stopped in power-down and while awake, ready against the model's settling, and a reset test that counts every unknown output after pd.
+
+## Sequencer flow
+
+flow/run.sh takes the sequencer through the stock OpenROAD flow with sky130_fd_sc_hd at 100 MHz, timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate in flow/constraint.sdc, and writes the routed design's SPICE netlist with OpenROAD's write_cdl (build/sequencer/sequencer.sp), which every bench with the sequencer simulates. pd is an asynchronous clear whose release only the first synchroniser stage can see, so the SDC bounds its delay to every clear pin at 5 ns and waives its removal check. `flow/run.sh report` (the `flow` bench) prints the worst setup and hold slack of both corners and the router's violations. The Icarus bench tests/sequencer_tb.sv runs on the RTL and on the routed netlist in `make check`.
+
+## Planted faults
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| Rf drawn and entered in the 0.35 um high-resistance poly instead of the 0.69 um one, so Rf nearly doubles and the model's poles move | tests/faults/feedback_resistor_narrow.patch | row bandwidth |
+| The pb filter capacitor returned to vss instead of vcore | tests/faults/pb_filter_to_ground.patch | row supply_rejection_100m |
+| The counter started from the first synchroniser stage | tests/faults/synchroniser_one_stage.patch | row logic_bench |
+| A replica unit of M5 drawn as a main unit (signoff/core.toml) | tests/faults/layout_replica_unit.patch | LVS |
+
+## Cj sweep
+
+`make cj-sweep` runs the ac and step benches at Cj of 25, 50, 100, 200 and 400 fF at the five corners on the extracted core, and scripts/cj_sweep.py writes the bandwidth, the overshoot and the ratio of the bandwidths at 400 and 25 fF into doc/cj-sweep.md, with failed measurements listed.
 
 ## Drawn core
 
