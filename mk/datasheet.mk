@@ -2,8 +2,8 @@
 
 DATASHEET_BUILD         := build/signoff/datasheet
 DATASHEET_CORNERS       := tt,ss_cold,ss_hot,ff_cold,ff_hot
-DATASHEET_SWEEP_CORNERS := tt,ss_hot
-DATASHEET_PHOTOCURRENTS := 0,25u,50u,75u,100u,125u,150u
+DATASHEET_SWEEP_CORNERS := tt,ss_cold,ss_hot
+DATASHEET_PHOTOCURRENTS := 0,20u,40u,60u,70u,80u,100u,120u,150u
 DATASHEET_SWEEP_BENCHES := ac noise step op psrr loop
 DATASHEET_CORES         ?= 4
 DATASHEET_VERDICT       := ^row [a-z0-9_]+, (met|missed)[ :]|^row [a-z0-9_]+, not measured: .*the measure [a-z0-9_]+ found nothing
