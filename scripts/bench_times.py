@@ -14,13 +14,17 @@ def run_times(spec_dir):
             continue
         for run in sorted(os.listdir(bench_dir)):
             run_dir = os.path.join(bench_dir, run)
-            deck = os.path.join(run_dir, "run.sp")
-            log = os.path.join(run_dir, "run.log")
             if not os.path.isdir(run_dir):
                 continue
-            if not (os.path.isfile(deck) and os.path.isfile(log)):
-                raise ValueError("run %s has no run.sp and run.log" % run_dir)
-            seconds = os.path.getmtime(log) - os.path.getmtime(deck)
+            # A deck's run starts with run.sp; a command bench's with the command line it logs.
+            for start, end in (("run.sp", "run.log"), ("command.log.cmd", "command.log")):
+                first = os.path.join(run_dir, start)
+                last = os.path.join(run_dir, end)
+                if os.path.isfile(first) and os.path.isfile(last):
+                    break
+            else:
+                raise ValueError("run %s has neither run.sp and run.log nor command.log.cmd and command.log" % run_dir)
+            seconds = os.path.getmtime(last) - os.path.getmtime(first)
             if seconds < 0:
                 raise ValueError("run %s: its log is older than its deck" % run_dir)
             times.setdefault(bench, []).append(seconds)
@@ -30,7 +34,7 @@ def run_times(spec_dir):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="Wall time of each ngspice run of a signoff run, summed by bench.")
+    parser = argparse.ArgumentParser(description="Wall time of each run of a signoff run, summed by bench.")
     parser.add_argument("out", help="signoff's folder for one configuration, such as build/signoff/fienrx")
     args = parser.parse_args(argv)
     try:
@@ -42,7 +46,7 @@ def main(argv):
     print("%-12s %5s %10s %10s" % ("bench", "runs", "total s", "longest s"))
     for bench, seconds in times.items():
         print("%-12s %5d %10.1f %10.1f" % (bench, len(seconds), sum(seconds), max(seconds)))
-    print("Wall time from deck to last log line, one ngspice thread a run; runs overlap, so this is not the elapsed time of the check.")
+    print("Wall time from deck or command to last log line, one ngspice thread a run; runs overlap, so this is not the elapsed time of the check.")
     return 0
 
 

@@ -9,10 +9,10 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import bench_times  # noqa: E402
 
 
-def make_run(root, bench, run, start, end):
+def make_run(root, bench, run, start, end, names=("run.sp", "run.log")):
     folder = os.path.join(root, "spec", bench, run)
     os.makedirs(folder)
-    for name, stamp in (("run.sp", start), ("run.log", end)):
+    for name, stamp in zip(names, (start, end)):
         path = os.path.join(folder, name)
         open(path, "w").close()
         os.utime(path, (stamp, stamp))
@@ -27,6 +27,21 @@ class Times(unittest.TestCase):
             times = bench_times.run_times(os.path.join(root, "spec"))
         self.assertEqual(sorted(times["ac"]), [2.0, 5.0])
         self.assertEqual(times["wake"], [30.0])
+
+    def test_command_bench(self):
+        with tempfile.TemporaryDirectory() as root:
+            make_run(root, "model", "tt", 1000.0, 1150.0, ("command.log.cmd", "command.log"))
+            make_run(root, "ac", "tt", 1000.0, 1002.0)
+            times = bench_times.run_times(os.path.join(root, "spec"))
+        self.assertEqual(times["model"], [150.0])
+        self.assertEqual(times["ac"], [2.0])
+
+    def test_command_bench_without_log_fails(self):
+        with tempfile.TemporaryDirectory() as root:
+            make_run(root, "model", "tt", 1000.0, 1150.0, ("command.log.cmd", "command.log"))
+            os.remove(os.path.join(root, "spec", "model", "tt", "command.log"))
+            with self.assertRaises(ValueError):
+                bench_times.run_times(os.path.join(root, "spec"))
 
     def test_swapped_stamps_fail(self):
         with tempfile.TemporaryDirectory() as root:
