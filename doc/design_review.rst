@@ -156,13 +156,13 @@ ranges. The cases below changed the circuits or the benches; none eased a limit 
    * - R17
      - The bandwidth falls with the average photocurrent (287 MHz at 150 uA at tt)
      - Moderate
-     - None in the circuit. The datasheet is to state the range over which every row holds
-     - Pending with the datasheet
+     - None in the circuit. The datasheet states the range over which every row holds
+     - Photocurrent sweep of ``make datasheet-runs`` at tt, ss_cold and ss_hot (doc/photocurrent.md)
    * - R18
      - Zt dips 3.5% near 10 MHz
      - Minor
-     - None needed at 1 Gb/s. The datasheet's AC curve is to start at 1 kHz
-     - Pending with the datasheet
+     - None needed at 1 Gb/s. The datasheet's AC curve starts at 1 kHz
+     - ac at every corner from 1 kHz (doc/transimpedance.png)
    * - R19
      - A low-pass capacitor split at a fixed ratio missed 0.1 at 100 MHz because y's supply gain was not
        flat (0.86, 0.64, 0.93 at 1, 10 and 100 MHz at ss_cold)
@@ -241,11 +241,11 @@ met everywhere (at most 0.07 at 10 MHz and 0.05 at 100 MHz under mismatch at ss_
        where the clock's harmonics sit
      - Minor
      - None in the circuit. The function bench runs with the clock on the package-fed supply, and the
-       datasheet is to give the whole curve
-     - function at every corner; datasheet (pending)
+       datasheet gives the whole curve
+     - function at every corner; psrr curves in doc/datasheet.md
    * - C4
      - Supply rejection degrades with the average photocurrent (0.094 at 60 uA and 0.116 at 70 uA at
        ss_cold, 10 MHz)
      - Minor
-     - None. The datasheet's input-range statement is to include it
-     - Datasheet (pending)
+     - None. The datasheet's input range includes it
+     - Photocurrent sweep at ss_cold (doc/photocurrent.md)

@@ -29,7 +29,7 @@ The levels are those of the op bench at the five corners. No power-on reset is b
 
 ## Results
 
-Figures from the `.ci/run` of commit 23445b4 on a clean clone (`signoff run signoff/fienrx.toml` and `signoff run signoff/core.toml`), at tt and at the worst of the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot). The source column says what was simulated: the extracted core with the buffers, bias and sequencer as schematic, or the schematic blocks. The run ended SIGNOFF PASS for the core and SIGNOFF OPEN for the front end, with only the rows of signoff/pending open.
+Figures from `signoff run signoff/fienrx.toml` on commit 2b39f42, which ended SIGNOFF PASS, at tt and at the worst of the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot); the core's own row comes from `signoff run signoff/core.toml` in the CI run of commit 23445b4, and the core has not changed since. The source column says what was simulated: the extracted core with the buffers, the bias block and the sequencer's routed netlist as transistors, the schematic blocks, the model, or the sequencer's flow. doc/datasheet.md gives the same table with the curves.
 
 | Row | Limit | tt | Worst | Corner | Source |
 |---|---|---|---|---|---|
@@ -42,22 +42,28 @@ Figures from the `.ci/run` of commit 23445b4 on a clean clone (`signoff run sign
 | Overshoot, Cj 400 fF | at most 10% | 1.9 | 5.7 | ss_cold | extracted core |
 | RGC phase margin, 25 and 400 fF | at least 45 deg | 79.1 | 79.1 | tt | schematic blocks with extracted wiring |
 | Feedback phase margin, 25 and 400 fF | at least 45 deg | 88.5 | 82.2 | ss_cold | schematic blocks with extracted wiring |
-| Supply current | at most 5 mA | 2.44 | | | extracted core |
+| Supply current | at most 5 mA | 2.45 | | | extracted core |
 | Power-down current | at most 10 uA | | 1.82 | ff_hot | extracted core |
-| Release to ready | at most 200 ns | 181.8 | 182.0 | ss_cold | extracted core |
-| Release to out and ref within 5 mV | at most 200 ns | 162.8 | 173.5 | ff_hot | extracted core |
-| Ready after settling (project row) | at least 0 ns | 19.0 | 8.1 | ff_hot | extracted core |
+| Release to ready | at most 200 ns | 182.0 | 182.3 | ss_cold | extracted core |
+| Release to out and ref within 5 mV | at most 200 ns | 164.1 | 165.8 | ff_hot | extracted core |
+| Ready after settling (project row) | at least 0 ns | 17.9 | 16.1 | ff_hot | extracted core |
 | out - ref while clamped (project row) | at most 5 mV | 0.11 | 0.14 | ff_hot | extracted core |
-| End of a 5 ns pd pulse to ready (project row) | at most 200 ns | 183.8 | 184.1 | ss_cold | extracted core |
-| End of a 5 ns pd pulse to settled (project row) | at most 200 ns | 165.6 | 165.8 | ss_hot | extracted core |
+| End of a 5 ns pd pulse to ready (project row) | at most 200 ns | 184.0 | 184.5 | ss_cold | extracted core |
+| End of a 5 ns pd pulse to settled (project row) | at most 200 ns | 166.5 | 166.5 | tt | extracted core |
 | PRBS7 bit errors, 127 bits at 1 Gb/s | 0 | 0 | 0 | every corner | extracted core |
-| Eye opening at the eye centre (project row) | at least 50% | 94.9 | 93.6 | ss_hot | extracted core |
+| Eye opening at the eye centre (project row) | at least 50% | 94.5 | 93.1 | ss_hot | extracted core |
 | Gain from vdd to out - ref at 10 MHz (project row) | at most 0.1 | 0.032 | 0.053 | ss_cold | extracted core |
 | Gain from vdd to out - ref at 100 MHz (project row) | at most 0.1 | 0.048 | 0.062 | ss_cold | extracted core |
 | Headroom, V_DS - V_DSAT (project row) | at least 50 mV | 364 | 102 | ss_cold | schematic blocks (operating point) |
 | Dark offset sigma, 30 samples (stretch) | at most 10 mV | 6.1 | | | extracted core |
+| Model bandwidth against the transistors | at most 15% | 1.5 | 2.6 | ss_cold | model against extracted core |
+| Failures of the logic bench | 0 | 0 | | | sequencer RTL around the model |
+| Unknown outputs after reset | 0 | 0 | | | sequencer RTL around the model |
+| Setup slack at 100 MHz, 5% derate | at least 0 ns | | 2.40 | slow Liberty | routed sequencer |
+| Hold slack, 5% derate | at least 0 ns | | 0.21 | fast Liberty | routed sequencer |
+| Routing and DRC violations | 0 | | 0 | | routed sequencer |
 
-The dark offset sigma was 9.6 mV on the first cut's schematic and is 8.1 mV on the current schematic (`signoff sim signoff/fienrx.toml offset --corner tt --samples 30 --schematic`); the extracted core draws each finger unit's mismatch on its own, which gives 6.1 mV. The whole check took 466 s of wall time and 41 CPU minutes on 8 cores, the function bench up to 345 s a corner.
+The dark offset sigma was 9.6 mV on the first cut's schematic and is 8.1 mV on the current schematic (`signoff sim signoff/fienrx.toml offset --corner tt --samples 30 --schematic`); the extracted core draws each finger unit's mismatch on its own, which gives 6.1 mV. The run took 810 s of wall time and 84 CPU minutes on 8 cores, the function bench up to 516 s a corner, the wake bench up to 267 s, and the model bench up to 218 s, most of it in the transistor wake-up that the fit needs (scripts/bench_times.py). The three planted faults of signoff/fienrx.toml were caught.
 
 ## Behavioural model
 
@@ -82,7 +88,11 @@ flow/run.sh takes the sequencer through the stock OpenROAD flow with sky130_fd_s
 
 ## Cj sweep
 
-`make cj-sweep` runs the ac and step benches at Cj of 25, 50, 100, 200 and 400 fF at the five corners on the extracted core, and scripts/cj_sweep.py writes the bandwidth, the overshoot and the ratio of the bandwidths at 400 and 25 fF into doc/cj-sweep.md, with failed measurements listed.
+`make cj-sweep` runs the ac and step benches at Cj of 25, 50, 100, 200 and 400 fF at the five corners on the extracted core, and scripts/cj_sweep.py writes the bandwidth, the overshoot and the ratio of the bandwidths at 400 and 25 fF into doc/cj-sweep.md, with failed measurements listed. The bandwidth grows slightly with Cj, by 3 to 6%, because the input stage's input impedance turns inductive above about 10 MHz and peaks with the detector's capacitance.
+
+## Datasheet
+
+doc/datasheet.md describes the front end for its users: pins, operating conditions, the results table, the main curves, supply rejection, the average-photocurrent range, the model and the integration rules. `make datasheet-runs` runs the signoff benches that the curves need, including a photocurrent sweep at tt, ss_cold and ss_hot, and `make datasheet-plots` draws the curves (scripts/datasheet_plots.py, with matplotlib) and writes doc/photocurrent.md.
 
 ## Drawn core
 
@@ -102,7 +112,7 @@ signoff's LVS passes a deep n-well whose tie is cut, since the floating well ext
 
 ## Use
 
-Build the sequencer netlist, the drawn core, its extraction and the loop bench's wiring, and characterise the main benches at tt:
+Build the sequencer through the flow, the drawn core, its extraction and the loop bench's wiring, and characterise the main benches at tt:
 
 ```
 make
@@ -115,7 +125,7 @@ Run the tests and the whole sign-off, then print the pending list:
 make check
 ```
 
-`make check` is what `.ci/run` calls. It needs the tools of this machine on the path (ngspice, Yosys, Icarus Verilog, Magic, Netgen, KLayout and `signoff`) and the SKY130 kit under `$PDK_ROOT`. `make crossings` and `make layout-png` are not part of it.
+`make check` is what `.ci/run` calls. It needs the tools of this machine on the path (ngspice, Yosys, OpenROAD, Icarus Verilog, Magic, Netgen, KLayout and `signoff`), OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and matplotlib, which `.ci/run` installs. `make crossings`, `make cj-sweep`, `make datasheet-runs`, `make datasheet-plots` and `make layout-png` are not part of it.
 
 ## Sign-off
 
@@ -127,10 +137,12 @@ The project needs `signoff`, the sign-off command installed on the machine. It r
 |---|---|
 | circuits | One subcircuit a file: rgc, tia_stage, replica, core, sf_buffer, bias, and the top fienrx.sp |
 | rtl | The sequencer in SystemVerilog |
-| benches | ngspice decks, the detector, LA input and reference models, and the PRBS7 pattern written by scripts/prbs_pwl.py |
-| scripts | Synthesis of the sequencer and its SPICE netlist, the pattern generator, bench run times, the crossings table, the deep n-well check and the node capacitance of the extraction |
+| model | The real-number model of the front end |
+| flow | The sequencer's configuration, constraints and script for the stock OpenROAD flow |
+| benches | ngspice decks, the detector, LA input and reference models, the PRBS7 pattern written by scripts/prbs_pwl.py, and the model's tone bench and the logic bench in SystemVerilog |
+| scripts | The model's fit and benches, the response measurements, the Cj sweep table, the datasheet plots, the pattern generator, bench run times, the crossings table, the deep n-well check and the node capacitance of the extraction |
 | layout | The Magic script of the core and the KLayout script of its picture |
 | crossings | The configuration of the crossing run |
 | tests | Icarus bench of the sequencer and tests of the scripts; tests/cases holds their inputs, tests/faults the planted faults |
-| doc | Design review, the crossing table, the layout picture and notes on design failures |
+| doc | Datasheet with its curves, design review, the crossing, Cj sweep and photocurrent tables, the layout picture and notes on design failures |
 | signoff | Configuration, the locked limits and the pending list |

@@ -1,0 +1,131 @@
+# Fienrx datasheet
+
+Fienrx is a transimpedance front end for a monolithic short-reach optical receiver in SKY130. It takes the current of a 25 to 400 fF double photodiode and gives at least 60 dBOhm to 500 MHz at every corner. A regulated-cascode input stage (M1 common gate, M2 common-source booster, both nfet_01v8_lvt) holds the detector node at about 24 Ohm at low frequency, so the detector's capacitance barely moves the bandwidth. A PMOS common-source stage with a res_high_po feedback resistor sets the transimpedance, and an NMOS source follower drives out. A quarter-scale replica of the chain drives ref with the dark level of out, so a limiting amplifier that takes out - ref sees the signal with process, supply and temperature drift removed. A bias block with power-down headers and fast-start pull-ups feeds both, and a small counter clamps both outputs after power-down until the bias has settled, then raises ready.
+
+The core (the input stage, the feedback stage and the replica) is drawn as one common-centroid layout, and every figure below marked extracted simulates its extraction, with the buffers, the bias block and the sequencer's routed netlist as transistors.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| in | input | 0.55 to 0.66 V | Detector anode; photocurrent flows into the pin |
+| out | output | 0.24 to 0.94 V, dark | Signal output into a PMOS-input limiting amplifier. While clamped it is cut from its follower and tied to ref |
+| ref | output | as out | Replica reference output |
+| iref | input | 0.67 to 0.80 V | 20 uA sourced into the pin from a reference that stays on; the pin floats to vdd in power-down |
+| clk | input | CMOS | 100 MHz clock |
+| pd | input | CMOS | Power-down, active high, asynchronous. Must be held high while vdd ramps up |
+| ready | output | CMOS | High once out and ref are released and within 5 mV of their final levels |
+| vdd, vss | supply | 1.62 to 1.98 V | One supply for analog and logic |
+
+The levels are those of the op bench at the five corners, dark.
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | -40 to 85 C |
+| Detector junction capacitance | 25 to 400 fF |
+| Average photocurrent | 0 to AVERAGE_RANGE |
+| Reference current | 20 uA into iref |
+| Clock | 100 MHz |
+| Load on out and ref | one side of a PMOS-input pair (pfet_01v8, 10/0.15 um) and 30 fF of wiring each |
+
+## Performance
+
+The table gives each row at tt and at the worst of the five corners (tt; ss_cold at 1.62 V and -40 C; ss_hot at 1.62 V and 85 C; ff_cold at 1.98 V and -40 C; ff_hot at 1.98 V and 85 C; the slow corners with high and the fast with low passives). The figures come from `signoff run signoff/fienrx.toml` on commit 2b39f42, which ended SIGNOFF PASS, and the core's own row from `signoff run signoff/core.toml` in the CI run of commit 23445b4; the core has not changed since. The source column says what was simulated. Extracted core means the core's extraction with the buffers, the bias block and the sequencer's routed netlist as transistors.
+
+| Row | Limit | tt | Worst | Corner | Source |
+|---|---|---|---|---|---|
+| Transimpedance, Cj 400 fF | at least 60 dBOhm | 64.4 | 62.8 | ff_hot | extracted core |
+| Bandwidth, Cj 400 fF | at least 500 MHz | 909 | 758 | ss_hot | extracted core |
+| Bandwidth at tt (stretch) | at least 800 MHz | 909 | | | extracted core |
+| Core alone to y, Cj 400 fF (core.toml) | at least 500 MHz | 964 | 836 | ff_hot | extracted core |
+| Input noise to 500 MHz | at most 300 nA | 147 | 172 | ff_hot | extracted core |
+| Overshoot, Cj 25 fF | at most 10% | 0.01 | 2.4 | ss_cold | extracted core |
+| Overshoot, Cj 400 fF | at most 10% | 1.9 | 5.7 | ss_cold | extracted core |
+| RGC phase margin, 25 and 400 fF | at least 45 deg | 79.1 | 79.1 | tt | schematic blocks with extracted wiring |
+| Feedback phase margin, 25 and 400 fF | at least 45 deg | 88.5 | 82.2 | ss_cold | schematic blocks with extracted wiring |
+| Supply current | at most 5 mA | 2.45 | | | extracted core |
+| Power-down current | at most 10 uA | | 1.82 | ff_hot | extracted core |
+| Release to ready | at most 200 ns | 182.0 | 182.3 | ss_cold | extracted core |
+| Release to out and ref within 5 mV | at most 200 ns | 164.1 | 165.8 | ff_hot | extracted core |
+| Ready after settling (project row) | at least 0 ns | 17.9 | 16.1 | ff_hot | extracted core |
+| out - ref while clamped (project row) | at most 5 mV | 0.11 | 0.14 | ff_hot | extracted core |
+| End of a 5 ns pd pulse to ready (project row) | at most 200 ns | 184.0 | 184.5 | ss_cold | extracted core |
+| End of a 5 ns pd pulse to settled (project row) | at most 200 ns | 166.5 | 166.5 | tt | extracted core |
+| PRBS7 bit errors, 127 bits at 1 Gb/s | 0 | 0 | 0 | every corner | extracted core |
+| Eye opening at the eye centre (project row) | at least 50% | 94.5 | 93.1 | ss_hot | extracted core |
+| Gain from vdd to out - ref at 10 MHz (project row) | at most 0.1 | 0.032 | 0.053 | ss_cold | extracted core |
+| Gain from vdd to out - ref at 100 MHz (project row) | at most 0.1 | 0.048 | 0.062 | ss_cold | extracted core |
+| Headroom, V_DS - V_DSAT (project row) | at least 50 mV | 364 | 102 | ss_cold | schematic blocks (operating point) |
+| Dark offset sigma, 30 samples (stretch) | at most 10 mV | 6.1 | | | extracted core |
+| Model bandwidth against the transistors | at most 15% | 1.5 | 2.6 | ss_cold | model against extracted core |
+| Failures of the logic bench | 0 | 0 | | | sequencer RTL around the model |
+| Unknown outputs after reset | 0 | 0 | | | sequencer RTL around the model |
+| Setup slack at 100 MHz, 5% derate | at least 0 ns | | 2.40 | slow Liberty | routed sequencer |
+| Hold slack, 5% derate | at least 0 ns | | 0.21 | fast Liberty | routed sequencer |
+| Routing and DRC violations | 0 | | 0 | | routed sequencer |
+
+Rows marked "project row" are the project's own additions to the specification's rows; the stretch rows gate nothing. The overshoot and the phase margins hold at 25 and 400 fF, and doc/cj-sweep.md gives the bandwidth at 25, 50, 100, 200 and 400 fF at each corner.
+
+## Curves
+
+The curves come from `make datasheet-runs` and `make datasheet-plots` (scripts/datasheet_plots.py) on commit CURVE_COMMIT, with the extracted core. Each picture names its run in its corner.
+
+Transimpedance from the junction current to out at the five corners, Cj 400 fF. The transimpedance is flat from 1 kHz to the band edge, with no dip that a 1 Gb/s code would see.
+
+![Transimpedance against frequency](transimpedance.png)
+
+Response of out to a 10 uA photocurrent step at tt, with 25 and 400 fF on the detector.
+
+![Step response](step.png)
+
+Eye of out - ref for PRBS7 at 1 Gb/s with 40 uA of peak photocurrent, at tt, folded over two unit intervals.
+
+![Eye at 1 Gb/s](eye.png)
+
+Power-up and wake-up at tt: the supply ramps to 100 ns with pd high, pd falls at 300 ns, and a 5 ns pd pulse follows the first wake-up. While the clamp is on, out and ref are cut from their followers and tied together, so they hold their power-down level. After the supply ramp that level is set by leakage alone, and after a period awake it is close to 0 V.
+
+![Wake-up](wake.png)
+
+## Supply rejection
+
+The gain from vdd to out - ref stays below 0.1 up to 100 MHz at every corner when the detector's n-well sits on a clean node (project rows supply_rejection_10m and supply_rejection_100m). Above that it rises, to about 0.1 at PSRR_CROSS and to 0.3 to 1 at 1 GHz, where the clock's harmonics lie. With the detector's well on vdd, the well's capacitance couples the ripple straight into in, and the gain passes 0.1 between 11 and 20 MHz. The dashed curves below are for the well on vdd.
+
+![Supply rejection against frequency](supply_rejection.png)
+
+## Average photocurrent
+
+The input stage carries the bleed current (about 160 uA) less the average photocurrent, so the bandwidth falls as the average photocurrent grows and the input stage turns off near the bleed current. The supply rejection also degrades with it. doc/photocurrent.md gives each bench's rows at each photocurrent; every row holds up to PHOTOCURRENT_RANGE.
+
+![Transimpedance and bandwidth against average photocurrent](photocurrent.png)
+
+## Behavioural model
+
+model/fienrx_model.sv is a real-number model of the front end for chip simulation in Icarus: the sequencer's RTL and model/front_end_model.sv with the detector branch, the amplifier's input resistance and two poles, the transimpedance, the input noise, the dark levels of out and ref, and the wake-up. Its parameters are written per corner by scripts/model_fit.py from transistor runs of the extracted core into fienrx_params.svh, which the model includes (compile with `-I` on its folder). The model's bandwidth lies within 2.6% of the transistors' at every corner at 400 fF (the model bench in the run of commit 2b39f42; the row allows 15%). At 25 fF it runs about 5% fast at tt, because the input stage's inductive input impedance, which lifts the transistors' bandwidth at 400 fF, is not in the model. The model's wake-up holds both outputs at the power-down level while the clamp is on and lets them settle exponentially once it opens, with the time constants that put them within 5 mV when the transistors got there. It knows nothing of the supply, the well or the photocurrent's effect on the bias.
+
+## Integration rules
+
+- Hold pd high while vdd ramps up. No power-on reset is built, so a ramp with pd low leaves the counter in an undefined state, and ready may follow the ramp for its first tens of nanoseconds before pd's own level is defined.
+- Place about 100 pF of decoupling between vdd and vss on the chip. The wake-up and eye figures assume 100 pF of MIM capacitance behind a 1 Ohm, 1 nH package.
+- Drive iref with 20 uA from a reference that stays on through power-down, with about 1 pF on the pin. The wake-up figures assume a kit PMOS mirror of that kind, whose charge on the pin helps the nb line up after release.
+- Follow with a PMOS-input limiting amplifier. The dark level of out and ref runs from 0.24 to 0.94 V over the corners, which an NMOS pair would not take at the low end.
+- Bias the detector's n-well from a filtered node rather than from vdd. On vdd the well's capacitance brings the supply gain up to 0.1 near 10 MHz.
+- Give out and ref the same load. ref is the dark level of out only when both see the same limiting-amplifier input.
+- Run the clock at 100 MHz. The wake-up counts clock cycles, so a slower clock lengthens it in proportion and a faster one opens the clamp before the bias has settled.
+- Keep the average photocurrent within the range above.
+
+## Sequencer
+
+The sequencer goes through the stock OpenROAD flow with sky130_fd_sc_hd at 100 MHz (flow/run.sh), and every bench simulates its routed netlist. With a 5% derate the worst setup slack is 2.40 ns at the slow corner (ss, 100 C, 1.60 V) and the worst hold slack 0.21 ns at the fast corner (ff, -40 C, 1.95 V), with no routing violation (the flow bench in the run of commit 2b39f42). pd is an asynchronous clear. Only the first synchroniser stage can see its release, so its removal check is waived, and its delay to every clear pin is held within 5 ns.
+
+| Count after the release | fast | clamp | ready |
+|---|---|---|---|
+| pd high | low | high | low |
+| 1 to 12 (after two synchroniser cycles) | high | high | low |
+| 13 and 14 | low | high | low |
+| 15 and 16 | low | low | low |
+| 17 on | low | low | high |
+
+ready therefore rises 19 clock edges after the release, 180 to 190 ns at 100 MHz depending on the clock's phase, and at the latest 200 ns when the first synchroniser stage goes metastable. Any pd pulse, however short, clears the counter at once and drops ready.
