@@ -73,7 +73,7 @@ Rows marked "project row" are the project's own additions to the specification's
 
 The curves come from `make datasheet-runs` on commit 54d8f2f and `make datasheet-plots` (scripts/datasheet_plots.py) on commit cdf2c9d, which changed only documents and bench_times, with the extracted core. Each picture names its run in its corner.
 
-Transimpedance from the junction current to out at the five corners, Cj 400 fF. The transimpedance is flat from 1 kHz to the band edge, with no dip that a 1 Gb/s code would see.
+Transimpedance from the junction current to out at the five corners, Cj 400 fF. At tt it falls by 1.3% from 1 kHz to 10 MHz (1662 to 1640 Ohm) and stays within 4% of its 1 kHz value up to 300 MHz.
 
 ![Transimpedance against frequency](transimpedance.png)
 
@@ -81,11 +81,11 @@ Response of out to a 10 uA photocurrent step at tt, with 25 and 400 fF on the de
 
 ![Step response](step.png)
 
-Eye of out - ref for PRBS7 at 1 Gb/s with 40 uA of peak photocurrent, at tt, folded over two unit intervals.
+Eye of out - ref for PRBS7 at 1 Gb/s, with 40 uA for a one and 0 for a zero, at tt, folded over two unit intervals.
 
 ![Eye at 1 Gb/s](eye.png)
 
-Power-up and wake-up at tt: the supply ramps to 100 ns with pd high, pd falls at 300 ns, and a 5 ns pd pulse follows the first wake-up. While the clamp is on, out and ref are cut from their followers and tied together, so they hold their power-down level. After the supply ramp that level is set by leakage alone, and after a period awake it is close to 0 V.
+Power-up and wake-up at tt: the supply ramps to 100 ns with pd high, pd falls at 300 ns, and a 5 ns pd pulse follows the first wake-up. While the clamp is on, out and ref are cut from their followers and tied together, so they hold their power-down level. After the supply ramp the outputs have not yet been driven and keep what the ramp left on them (0.44 V here); after a period awake they fall close to 0 V.
 
 ![Wake-up](wake.png)
 
@@ -105,7 +105,7 @@ doc/photocurrent.md gives the rows of the ac, noise, step, op, psrr and loop ben
 
 ## Behavioural model
 
-model/fienrx_model.sv is a real-number model of the front end for chip simulation in Icarus: the sequencer's RTL and model/front_end_model.sv with the detector branch, the amplifier's input resistance and two poles, the transimpedance, the input noise, the dark levels of out and ref, and the wake-up. Its parameters are written per corner by scripts/model_fit.py from transistor runs of the extracted core into fienrx_params.svh, which the model includes (compile with `-I` on its folder). The model's bandwidth lies within 2.6% of the transistors' at every corner at 400 fF (the model bench in the run of commit 2b39f42; the row allows 15%). At 25 fF it runs about 5% fast at tt, because the input stage's inductive input impedance, which lifts the transistors' bandwidth at 400 fF, is not in the model. The model's wake-up holds both outputs at the power-down level while the clamp is on and lets them settle exponentially once it opens, with the time constants that put them within 5 mV when the transistors got there. It knows nothing of the supply, the well or the photocurrent's effect on the bias.
+model/fienrx_model.sv is a real-number model of the front end for chip simulation in Icarus: the sequencer's RTL and model/front_end_model.sv with the detector branch, the amplifier's input resistance and two poles, the transimpedance, the input noise, the dark levels of out and ref, and the wake-up. Its parameters are written per corner by scripts/model_fit.py from transistor runs of the extracted core into fienrx_params.svh, which the model includes (compile with `-I` on its folder). The model's bandwidth lies within 2.6% of the transistors' at every corner at 400 fF (the model bench in the run of commit 2b39f42; the row allows 15%). At 25 fF and tt it gives 898 MHz against the transistors' 858 MHz, 4.7% fast, because the input stage's inductive input impedance, which lifts the transistors' bandwidth at 400 fF, is not in the model (doc/failures/model-pole-fit.rst). The model's wake-up holds both outputs at the power-down level while the clamp is on and lets them settle exponentially once it opens, with the time constants that put them within 5 mV when the transistors got there. It knows nothing of the supply, the well or the photocurrent's effect on the bias.
 
 ## Integration rules
 
@@ -120,7 +120,7 @@ model/fienrx_model.sv is a real-number model of the front end for chip simulatio
 
 ## Sequencer
 
-The sequencer goes through the stock OpenROAD flow with sky130_fd_sc_hd at 100 MHz (flow/run.sh), and every bench simulates its routed netlist. With a 5% derate the worst setup slack is 2.40 ns at the slow corner (ss, 100 C, 1.60 V) and the worst hold slack 0.21 ns at the fast corner (ff, -40 C, 1.95 V), with no routing violation (the flow bench in the run of commit 2b39f42). pd is an asynchronous clear. Only the first synchroniser stage can see its release, so its removal check is waived, and its delay to every clear pin is held within 5 ns.
+The sequencer goes through the stock OpenROAD flow with sky130_fd_sc_hd at 100 MHz (flow/run.sh), and every bench that includes the sequencer simulates its routed netlist. With a 5% derate the worst setup slack is 2.40 ns at the slow corner (ss, 100 C, 1.60 V) and the worst hold slack 0.21 ns at the fast corner (ff, -40 C, 1.95 V), with no routing violation (the flow bench in the run of commit 2b39f42). pd is an asynchronous clear. Only the first synchroniser stage can see its release, so its removal check is waived, and its delay to every clear pin is held within 5 ns.
 
 | Count after the release | fast | clamp | ready |
 |---|---|---|---|
