@@ -54,8 +54,6 @@ def tone(binary, frequency):
 
 def agreement(folder):
     parameters, frequencies, transimpedance = model_fit.fit(folder)
-    model_fit.write_parameters(os.path.join(folder, "fienrx_params.svh"), parameters,
-                               os.environ.get("SIGNOFF_CORNER", "unnamed"))
     values = {name: value for name, value, _ in parameters}
     transistor_edge = response.bandwidth(frequencies, transimpedance)
 
@@ -80,9 +78,7 @@ def agreement(folder):
 # LOGIC BENCH
 
 def logic(folder):
-    parameters, _, _ = model_fit.fit(folder)
-    model_fit.write_parameters(os.path.join(folder, "fienrx_params.svh"), parameters,
-                               os.environ.get("SIGNOFF_CORNER", "unnamed"))
+    model_fit.fit(folder)
     binary = compile_bench(folder, "logic_tb", LOGIC_SOURCES)
     output = run_vvp(binary)
     with open(os.path.join(folder, "logic_tb.log"), "w") as handle:

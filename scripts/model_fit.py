@@ -183,7 +183,6 @@ Xla_ref ref vdd la_input
 .control
 save out ref pd xdut.clamp
 tran 50p {end} 0 200p
-meas tran released when v(pd)=0.9 fall=1 from={fall + 1e-9}
 meas tran opened when v(xdut.clamp)=0.9 fall=1 from={release}
 meas tran ref_pd find v(ref) at={release}
 meas tran ref_open find v(ref) at=opened
@@ -191,7 +190,6 @@ meas tran out_final avg v(out) from={end - 50e-9} to={end}
 meas tran ref_final avg v(ref) from={end - 50e-9} to={end}
 let ref_settled = vecmax((abs(v(ref) - ref_final) gt {SETTLE_BAND})*(time ge opened)*time)
 let out_settled = vecmax((abs(v(out) - out_final) gt {SETTLE_BAND})*(time ge opened)*time)
-echo "released = $&released"
 echo "opened = $&opened"
 echo "ref_pd = $&ref_pd"
 echo "ref_open = $&ref_open"
@@ -203,7 +201,7 @@ echo "out_settled = $&out_settled"
 .end
 """
     figures = run_ngspice(folder, "wake", deck)
-    need(figures, ["released", "opened", "ref_pd", "ref_open", "out_final", "ref_final", "ref_settled",
+    need(figures, ["opened", "ref_pd", "ref_open", "out_final", "ref_final", "ref_settled",
                    "out_settled"], "wake")
     if figures["ref_settled"] > end - 60e-9 or figures["out_settled"] > end - 60e-9:
         raise FitError(f"out or ref is still settling at the end of the wake-up run ({figures})")
@@ -263,6 +261,7 @@ def fit(folder):
         ("TAU_OUT", tau_out, "s, out settling after the clamp opens"),
         ("NOISE_DENSITY", density, "A/sqrt(Hz), input-referred white noise current"),
     ]
+    write_parameters(os.path.join(folder, "fienrx_params.svh"), parameters, os.environ.get("SIGNOFF_CORNER", "unnamed"))
     return parameters, frequencies, transimpedance
 
 
@@ -279,13 +278,11 @@ def main(arguments):
     parser.add_argument("--out", required=True, help="folder for the runs and fienrx_params.svh")
     options = parser.parse_args(arguments)
     os.makedirs(options.out, exist_ok=True)
-    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     try:
         parameters, _, _ = fit(os.path.abspath(options.out))
     except (FitError, response.ResponseError) as error:
         print(f"model_fit: {error}", file=sys.stderr)
         return 1
-    write_parameters(os.path.join(options.out, "fienrx_params.svh"), parameters, corner)
     for name, value, _ in parameters:
         print(f"{name.lower()} = {value:.6e}")
     return 0
