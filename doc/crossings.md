@@ -8,7 +8,7 @@ The configuration (crossings/crossings.toml) includes none of the locked limits 
 
 The whole run has the signoff verdict PASS.
 
-This note is written by scripts/crossings_table.py (`make crossings`) on commit `ef239ec`.
+This note is written by scripts/crossings_table.py (`make crossings`) on commit `b7b402a`.
 
 ## Corners
 
