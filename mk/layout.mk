@@ -21,14 +21,14 @@ build/loop/wire_caps.sp: build/extracted/core.spice scripts/node_caps.py
 	@mkdir -p $(@D)
 	python3 scripts/node_caps.py $< --node in=in --node x=x --node y=y --node xrgc_g1=xrgc.g1 --node xtia_sb=xtia.sb -o $@
 
-# Magic exits 0 after a Tcl error, so the DRC line that the script prints before saving is
+# Magic exits 0 after a Tcl error, so the DRC line that each script prints before saving is
 # required as well as the files.
-$(LAYOUT_BUILD)/core.mag: layout/core.tcl
+$(LAYOUT_BUILD)/%.mag: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(LAYOUT_BUILD)
-	cd layout && $(LAYOUT_MAGIC) core.tcl > ../$(LAYOUT_BUILD)/magic.log 2>&1 < /dev/null
-	@grep '^DRC errors: ' $(LAYOUT_BUILD)/magic.log || \
-		{ tail -20 $(LAYOUT_BUILD)/magic.log; echo "layout: core.tcl stopped early, see $(LAYOUT_BUILD)/magic.log" >&2; exit 1; }
-	@test -s $@ && test -s $(LAYOUT_BUILD)/core.gds || { echo "layout: no core.mag or core.gds in $(LAYOUT_BUILD)" >&2; exit 1; }
+	cd layout && $(LAYOUT_MAGIC) $*.tcl > ../$(LAYOUT_BUILD)/$*.log 2>&1 < /dev/null
+	@grep '^DRC errors: ' $(LAYOUT_BUILD)/$*.log || \
+		{ tail -20 $(LAYOUT_BUILD)/$*.log; echo "layout: $*.tcl stopped early, see $(LAYOUT_BUILD)/$*.log" >&2; exit 1; }
+	@test -s $@ && test -s $(LAYOUT_BUILD)/$*.gds || { echo "layout: no $*.mag or $*.gds in $(LAYOUT_BUILD)" >&2; exit 1; }
 
 layout-png: doc/core_layout.png
 
@@ -41,7 +41,7 @@ doc/core_layout.png: $(LAYOUT_BUILD)/core.mag layout/render.py
 # cut, which it must refuse.
 check-layout: $(LAYOUT_BUILD)/core.mag
 	python3 scripts/check_dnw_tie.py --layout $(LAYOUT_BUILD)/core.mag --work $(LAYOUT_BUILD)/dnw_check
-	rm -rf $(TIE_CUT) && mkdir -p $(TIE_CUT)/layout && cp layout/core.tcl $(TIE_CUT)/layout/
+	rm -rf $(TIE_CUT) && mkdir -p $(TIE_CUT)/layout && cp layout/core.tcl layout/draw.tcl $(TIE_CUT)/layout/
 	patch -s -p1 -d $(TIE_CUT) < tests/cases/dnw_tie_cut.patch
 	cd $(TIE_CUT)/layout && $(LAYOUT_MAGIC) core.tcl > magic.log 2>&1 < /dev/null
 	@if python3 scripts/check_dnw_tie.py --layout $(TIE_CUT)/build/layout/core.mag --work $(TIE_CUT)/dnw_check \
