@@ -25,8 +25,8 @@ Ij vdd junction dc {iph}
 Xrgc in in x pbb vcore 0 rgc
 Xtia x x y pb vcore 0 tia_stage
 Xreplica yr pb pbb vcore 0 replica
-Xbuffer y out nb clamp clamp_n hold vdd 0 sf_buffer
-Xbuffer_ref yr ref nb clamp clamp_n hold vdd 0 sf_buffer
+Xbuffer y out nb clamp clamp_n ref pd vdd 0 sf_buffer
+Xbuffer_ref yr ref nb 0 vdd ref pd vdd 0 sf_buffer
 Xbias iref pd fast fast_n nb pb pbb vcore vdd 0 bias
 Xla out vdd la_input
 Xla_ref ref vdd la_input
@@ -47,6 +47,13 @@ foreach device xrgc.xm1.msky130_fd_pr__nfet_01v8_lvt xrgc.xm2.msky130_fd_pr__nfe
   end
 end
 let headroom_mv = headroom*1e3
+
+* BRANCH CURRENTS
+* scripts/check_density.py reads these lines, with the currents above, at ff_hot.
+foreach device xbias.xmh.msky130_fd_pr__pfet_01v8_hvt xbias.xmd.msky130_fd_pr__nfet_01v8 xbias.xmp1.msky130_fd_pr__pfet_01v8_lvt xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt
+  let id_ua = abs(@m.{$device}[id])*1e6
+  echo "device $device: current $&id_ua uA"
+end
 echo "levels: in $&v(in) V, x $&v(x) V, y $&v(y) V, out $&v(out) V, ref $&v(ref) V, iref $&v(iref) V"
 let rp_na = abs(v(xdetector.vp) - v(xdetector.blocked))/100e3*1e9
 echo "detector Rp current $&rp_na nA"

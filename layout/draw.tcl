@@ -268,3 +268,17 @@ proc capacitor {tag top bottom cx ytop} {
     return [expr {$cy - $l / 2.0 - 0.2}]
 }
 
+
+# CURRENT JOINS
+# A join that carries a branch current is recorded with the op bench's device that sets the current
+# and the share of it that the join carries. scripts/check_density.py counts the join's cuts, or
+# measures its strap's width along the box's longer side, in the GDS.
+set joins {}
+proc currentjoin {name device share layer x1 y1 x2 y2} {
+    lappend ::joins [list $name $device $share $layer [q $x1] [q $y1] [q $x2] [q $y2]]
+}
+proc writejoins {cell} {
+    set file [open $cell.joins w]
+    foreach entry $::joins { puts $file $entry }
+    close $file
+}
