@@ -122,8 +122,12 @@ module logic_tb;
   endtask
 
   function automatic string levels();
-    return $sformatf("out %.2f mV from OUT_DARK, ref %.2f mV from REF_DARK",
-                     (out - OUT_DARK) * 1.0e3, (reference - REF_DARK) * 1.0e3);
+    return $sformatf("out %.2f mV from its dark level, ref %.2f mV from REF_DARK",
+                     (out - dut.front_end.out_dark) * 1.0e3, (reference - REF_DARK) * 1.0e3);
+  endfunction
+
+  function automatic bit settled();
+    return near(out, dut.front_end.out_dark) && near(reference, REF_DARK);
   endfunction
 
   // CLOCK
@@ -179,7 +183,7 @@ module logic_tb;
     if (!clock_paused)
       check(wake_time <= READY_LIMIT,
             $sformatf("ready rose %.2f ns after pd fell, limit %.0f ns", wake_time, READY_LIMIT));
-    check(near(out, OUT_DARK) && near(reference, REF_DARK), {"ready rose with ", levels()});
+    check(settled(), {"ready rose with ", levels()});
     check(outside_time < $realtime,
           $sformatf("ready rose %.2f ns after pd fell, before out and ref settled", wake_time));
     $display("%s: ready %.2f ns after pd fell, out and ref within 5 mV from %.2f ns",
@@ -222,9 +226,8 @@ module logic_tb;
             $sformatf("ref %.2f mV from REF_PD with pd high", (reference - REF_PD) * 1.0e3));
       watch(dut.clamp === 1'b1 && !near(out, reference), clamp_spread,
             $sformatf("out %.2f mV from ref with the clamp on", (out - reference) * 1.0e3));
-      watch(ready === 1'b1 && !(near(out, OUT_DARK) && near(reference, REF_DARK)), ready_unsettled,
-            {"ready high with ", levels()});
-      if (pd === 1'b0 && !(near(out, OUT_DARK) && near(reference, REF_DARK))) outside_time = $realtime;
+      watch(ready === 1'b1 && !settled(), ready_unsettled, {"ready high with ", levels()});
+      if (pd === 1'b0 && !settled()) outside_time = $realtime;
 
       #(SAMPLE);
     end
@@ -340,9 +343,9 @@ module logic_tb;
     hold(200.0, HELD, "clock stopped with pd high");
     pd = 1'b0;
     hold(400.0, HELD, "released with the clock stopped");
-    check(near(reference, REF_PD) && near(out, REF_PD),
-          $sformatf("out %.2f mV and ref %.2f mV from REF_PD 400 ns after pd fell, with the clamp on",
-                    (out - REF_PD) * 1.0e3, (reference - REF_PD) * 1.0e3));
+    check(near(reference, REF_DARK) && near(out, reference),
+          $sformatf("ref %.2f mV from REF_DARK and out %.2f mV from ref 400 ns after pd fell, with the clamp on",
+                    (reference - REF_DARK) * 1.0e3, (out - reference) * 1.0e3));
     clock_on = 1'b1;
     follow_wake();
 

@@ -71,7 +71,7 @@ module model_tones;
     for (int k = 0; k < (settle_periods + MEASURED_PERIODS) * STEPS_PER_PERIOD; k++) begin
       if (out != out) $fatal(1, "model_tones: out is NaN at %t", $realtime);
       if (k >= settle_periods * STEPS_PER_PERIOD) begin
-        sample = out - OUT_DARK;
+        sample = out - model.out_dark;
         angle = 2.0 * PI * (k % STEPS_PER_PERIOD) / STEPS_PER_PERIOD;
         in_phase += sample * $sin(angle);
         quadrature += sample * $cos(angle);

@@ -28,7 +28,10 @@ save vdd#branch ready out ref
 tran 50p 400n 0 100p
 meas tran ready_at when v(ready)=0.9 rise=1
 meas tran idd avg i(vdd) from=300n to=400n
+meas tran ready_min min v(ready) from=300n to=400n
 let idd_ma = -idd*1e3
+let ready_high = ready_min gt 0.9
 echo "idd_ma = $&idd_ma"
+echo "ready_high = $&ready_high"
 .endc
 .end

@@ -25,9 +25,12 @@ module front_end_model (
 
   localparam int TAYLOR_TERMS = 16;
 
+  parameter int SEED = 1;
+
   real step_s   = 1.0e-12;  // s; a bench may set it at time 0, +step_s overrides
   bit  noise_on = 1'b1;     // a bench may clear it at time 0, +noise=N overrides
-  int  seed     = 1;        // +seed=N overrides
+  int  seed     = SEED;     // +seed=N overrides
+  real out_dark;            // V, OUT_DARK moved by this seed's offset
   int  noise_setting;
 
   real rate       [SIZE][SIZE];  // continuous-time system times the step, balanced
@@ -46,9 +49,11 @@ module front_end_model (
   bit  nan_reported = 1'b0;
 
   real now;
-  real open_time = -1.0;  // s; a model started with pd low is taken as long awake
+  real release_time = -1.0;  // s; a model started with pd low is taken as long awake
+  real open_time    = -1.0;
   real ref_level;
-  bit  shut = 1'b0;
+  bit  held   = 1'b0;
+  bit  clamped = 1'b0;
 
   // MATRIX EXPONENTIAL
 
@@ -150,6 +155,8 @@ module front_end_model (
       if (transition[i][j] != transition[i][j] || transition[i][j] - transition[i][j] != 0.0)
         $fatal(1, "front_end_model: step matrix not finite, check fienrx_params.svh");
 
+    // The offset is drawn first, so it depends on the seed alone.
+    out_dark = OUT_DARK + OFFSET_SIGMA * $dist_normal(seed, 0, 1000000) / 1.0e6;
     noise_sigma = NOISE_DENSITY * $sqrt(1.0 / (2.0 * step_s));
     foreach (state[i]) state[i] = 0.0;
     signal = 0.0;
@@ -197,24 +204,31 @@ module front_end_model (
 
   // WAKE-UP LEVELS
 
-  // The clamp cuts both outputs from their followers and ties them together, so they hold the
-  // power-down level until it opens and then settle to their dark levels. An unknown pd or clamp
-  // counts as high, so a part not yet under control shows its power-down levels. The exponentials
-  // start at the edge itself, not at the last step before it.
+  // Both outputs sit at the power-down level while pd is high. From the release ref settles on its
+  // own follower, and out is tied to it until the clamp opens; out then settles to its own dark level.
+  // An unknown pd or clamp counts as high, so a part not yet under control shows those levels. The
+  // exponentials start at the edge itself, not at the last step before it.
   always @(built, step_count, pd, clamp) begin
     now = $realtime;
     now = now / 1s;
 
+    if (pd !== 1'b0) begin
+      held = 1'b1;
+    end else if (held) begin
+      held = 1'b0;
+      release_time = now;
+    end
     if (pd !== 1'b0 || clamp !== 1'b0) begin
-      shut = 1'b1;
-    end else if (shut) begin
-      shut = 1'b0;
+      clamped = 1'b1;
+    end else if (clamped) begin
+      clamped = 1'b0;
       open_time = now;
     end
 
-    ref_level = shut ? REF_PD : REF_DARK + (REF_PD - REF_DARK) * $exp(-(now - open_time) / TAU_REF);
+    ref_level = held ? REF_PD : REF_DARK + (REF_PD - REF_DARK) * $exp(-(now - release_time) / TAU_REF);
     \ref = ref_level;
-    out = shut ? REF_PD : OUT_DARK + (REF_PD - OUT_DARK) * $exp(-(now - open_time) / TAU_OUT) + signal;
+    out = clamped ? ref_level
+        : ref_level + (out_dark - REF_DARK) * (1.0 - $exp(-(now - open_time) / TAU_OUT)) + signal;
   end
 
 endmodule

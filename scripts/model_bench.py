@@ -2,6 +2,7 @@
 """The real-number model against the transistors, and the sequencer's bench around the model."""
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -73,6 +74,20 @@ def agreement(folder):
     print(f"q = {values['Q']:.4f}")
     print(f"rin_ohm = {values['RIN']:.2f}")
     print(f"tau_ref_ns = {values['TAU_REF'] * 1e9:.2f}")
+
+    # Offset spread of the model over its seeds against the transistors' sigma
+    binary = compile_bench(folder, "model_offset", MODEL_SOURCES + ["benches/model_offset.sv"])
+    output = run_vvp(binary)
+    found = re.findall(r"^offset_model_sigma_mv = (\S+)$", output, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"the offset bench printed {len(found)} 'offset_model_sigma_mv' lines:\n{output}")
+    model_sigma = float(found[0])
+    fitted_sigma = values["OFFSET_SIGMA"] * 1e3
+    if not (math.isfinite(model_sigma) and fitted_sigma > 0):
+        raise BenchError(f"offset sigma of {model_sigma} mV in the model, {fitted_sigma} mV fitted")
+    print(f"offset_sigma_mv = {fitted_sigma:.3f}")
+    print(f"offset_model_sigma_mv = {model_sigma:.3f}")
+    print(f"offset_spread_error_pct = {abs(model_sigma / fitted_sigma - 1) * 100:.3f}")
 
 
 # LOGIC BENCH

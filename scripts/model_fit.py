@@ -14,6 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CJ = 400e-15
 SETTLE_BAND = 5e-3
 NOISE_BAND = (10e3, 500e6)
+OFFSET_SAMPLES = 30  # as the dark offset row, with the same seeds
 
 # ngspice reads these before the deck, as the sign-off's own runs do
 SPICEINIT = """set num_threads=1
@@ -86,8 +87,8 @@ def detector_division(detector, input_resistance, frequency):
 
 # TRANSISTOR RUNS
 
-def deck_header(title, cells):
-    header = os.environ.get("SIGNOFF_HEADER")
+def deck_header(title, cells, header=None):
+    header = header or os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise FitError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and netlist")
@@ -183,13 +184,15 @@ Xla_ref ref vdd la_input
 .control
 save out ref pd xdut.clamp
 tran 50p {end} 0 200p
+meas tran released when v(pd)=0.9 fall=1 from={release}
 meas tran opened when v(xdut.clamp)=0.9 fall=1 from={release}
 meas tran ref_pd find v(ref) at={release}
 meas tran ref_open find v(ref) at=opened
 meas tran out_final avg v(out) from={end - 50e-9} to={end}
 meas tran ref_final avg v(ref) from={end - 50e-9} to={end}
-let ref_settled = vecmax((abs(v(ref) - ref_final) gt {SETTLE_BAND})*(time ge opened)*time)
+let ref_settled = vecmax((abs(v(ref) - ref_final) gt {SETTLE_BAND})*(time ge released)*time)
 let out_settled = vecmax((abs(v(out) - out_final) gt {SETTLE_BAND})*(time ge opened)*time)
+echo "released = $&released"
 echo "opened = $&opened"
 echo "ref_pd = $&ref_pd"
 echo "ref_open = $&ref_open"
@@ -201,11 +204,49 @@ echo "out_settled = $&out_settled"
 .end
 """
     figures = run_ngspice(folder, "wake", deck)
-    need(figures, ["opened", "ref_pd", "ref_open", "out_final", "ref_final", "ref_settled",
+    need(figures, ["released", "opened", "ref_pd", "ref_open", "out_final", "ref_final", "ref_settled",
                    "out_settled"], "wake")
     if figures["ref_settled"] > end - 60e-9 or figures["out_settled"] > end - 60e-9:
         raise FitError(f"out or ref is still settling at the end of the wake-up run ({figures})")
     return figures
+
+
+def offset_sigma(folder):
+    """Sigma of the dark offset over mismatch samples of the offset bench's chain at this corner."""
+    try:
+        with open(os.environ["SIGNOFF_HEADER"]) as handle:
+            header = handle.read()
+    except (KeyError, OSError) as error:
+        raise FitError(f"cannot read the corner's header ({error})")
+    for pattern in (r"^\.param MC_MM_SWITCH=0\s*$", r"^\.option seed=\d+\s*$"):
+        if len(re.findall(pattern, header, re.MULTILINE)) != 1:
+            raise FitError(f"the corner's header has no single line '{pattern}' to set a mismatch sample")
+    offsets = []
+    for sample in range(1, OFFSET_SAMPLES + 1):
+        sample_header = re.sub(r"^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", header, flags=re.MULTILINE)
+        sample_header = re.sub(r"^\.option seed=\d+\s*$", f".option seed={sample}", sample_header, flags=re.MULTILINE)
+        path = os.path.join(folder, f"header_sample_{sample}.spice")
+        with open(path, "w") as handle:
+            handle.write(sample_header)
+        deck = deck_header("Fienrx model fit, dark offset", ["circuits/fienrx.sp", "benches/detector.sp",
+                           "benches/la_input.sp", "benches/reference.sp", "benches/awake_chain.sp"], header=path)
+        deck += """.param cj=400f
+vdd vdd 0 {vdd}
+vref vref 0 {vdd}
+Ij vdd junction dc 0
+Xchain junction out ref vdd vref vdd awake_chain
+.control
+op
+let offset = v(out) - v(ref)
+echo "offset = $&offset"
+.endc
+.end
+"""
+        figures = run_ngspice(folder, f"offset_{sample}", deck)
+        need(figures, ["offset"], f"offset sample {sample}")
+        offsets.append(figures["offset"])
+    mean = sum(offsets) / len(offsets)
+    return math.sqrt(sum((value - mean) ** 2 for value in offsets) / (len(offsets) - 1))
 
 
 def need(figures, names, run):
@@ -239,10 +280,11 @@ def fit(folder):
     gain, natural, quality = response.fit_two_poles(frequencies, amplifier, 1.5 * edge)
 
     wake = wake_run(folder)
-    tau_ref = settling_time_constant(wake["ref_open"], awake["ref_dark"], wake["ref_settled"] - wake["opened"])
+    tau_ref = settling_time_constant(wake["ref_pd"], awake["ref_dark"], wake["ref_settled"] - wake["released"])
     tau_out = settling_time_constant(wake["ref_open"], awake["out_dark"], wake["out_settled"] - wake["opened"])
 
     density = awake["input_noise"] / math.sqrt(NOISE_BAND[1] - NOISE_BAND[0])
+    sigma = offset_sigma(folder)
     parameters = [
         ("CJ", CJ, "F, junction capacitance"),
         ("RS", detector["rs"], "ohm, contact resistance"),
@@ -256,8 +298,9 @@ def fit(folder):
         ("Q", quality, "quality factor of the two amplifier poles"),
         ("OUT_DARK", awake["out_dark"], "V, out when awake and dark"),
         ("REF_DARK", awake["ref_dark"], "V, ref when awake and dark"),
-        ("REF_PD", wake["ref_pd"], "V, out and ref in power-down and under the clamp"),
-        ("TAU_REF", tau_ref, "s, ref settling after the clamp opens"),
+        ("OFFSET_SIGMA", sigma, f"V, sigma of out - ref over {OFFSET_SAMPLES} mismatch samples"),
+        ("REF_PD", wake["ref_pd"], "V, out and ref in power-down"),
+        ("TAU_REF", tau_ref, "s, ref settling after the release, with out tied to it"),
         ("TAU_OUT", tau_out, "s, out settling after the clamp opens"),
         ("NOISE_DENSITY", density, "A/sqrt(Hz), input-referred white noise current"),
     ]
