@@ -7,7 +7,7 @@
 .subckt core in y yr pb pbb vcore vss
 Xrgc in in x pbb vcore vss rgc
 Xtia x x y pb vcore vss tia_stage
-Xreplica yr pb pbb vcore vss replica
+Xreplica inr inr xr xr yr pb pbb vcore vss replica
 
 * DEEP N-WELL BIAS
 * The deep n-well under both M1 wells couples to in and inr. It is fed from vcore through a low-pass so
