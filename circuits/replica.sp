@@ -41,6 +41,6 @@ XRBB rba sbr vss sky130_fd_pr__res_high_po_0p69 l=0.51
 
 * LOW-PASS
 XRLP yraw yr vss sky130_fd_pr__res_high_po_0p69 l=9.39                              ; 5 kOhm and 2 pF, 10 ns: most of the replica's own noise stays out of the band, and ref still settles in the wake-up
-XCLP yr vcore sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                          ; 9:1 to vcore, so ref copies supply ripple above the corner as y does
-XCLPS yr vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCLP yr vcore sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                          ; 900:121 to vcore, so ref copies supply ripple above the corner as y does; set on the psrr bench
+XCLPS yr vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 .ends replica

@@ -19,7 +19,7 @@ set size(CLP)  {w 30   l 30}                    ;# the generator's largest
 set size(C2)   {w 30   l 30}
 set size(CW)   {w 16   l 16}
 set size(C2R)  {w 15   l 15}
-set size(CLPS) {w 10   l 10}
+set size(CLPS) {w 11   l 11}
 set size(CIN)  {w 7    l 7}
 set pattern DMMMMRMMRMMRMMMMD
 
@@ -28,7 +28,7 @@ set pattern DMMMMRMMRMMRMMMMD
 # its units and strips lie, fenced by two vss shields, and the main's on either side. Name, x and
 # width; the shields belong to vss.
 set trunks {
-    pb -8.5 0.4  g1 -7.5 0.4  pbb -6.5 0.4  in -5.5 0.4  x -4.5 0.4
+    g1 -8.5 0.4  pbb -7.5 0.4  pb -6.5 0.4  in -5.5 0.4  x -4.5 0.4
     shieldleft -3.5 0.34
     g1r -2.5 0.34  yraw -1.5 0.34  xr -0.5 0.34  sbr 0.5 0.34  c2r 1.5 0.34  inr 2.5 0.34
     shieldright 3.5 0.34
@@ -62,17 +62,32 @@ proc strapjoin {name device share y width x} {
     currentjoin $name $device $share metal2 [expr {$x + 0.6}] [expr {$y - $h}] [expr {$x + 2.6}] [expr {$y + $h}]
 }
 
-# Column x of finger column k in unit i of a row centred on cx.
-proc column {tag cx i k} {
+# Column x of finger column k in unit i of a row of count units centred on cx.
+proc column {tag cx i k count} {
     array set p $::size($tag)
     set pc [pitch $tag]
     set half [expr {$p(nf) * $pc / 2.0 + $::guard}]
-    set x0 [expr {$cx - ([string length $::pattern] - 1) * $half}]
+    set x0 [expr {$cx - ($count - 1) * $half}]
     return [expr {$x0 + 2 * $half * $i + ($k - $p(nf) / 2.0) * $pc}]
 }
-proc columnjoin {name device share tag cx i k y} {
-    set x [column $tag $cx $i $k]
+# Records the via1 of one finger column, which carries the given share of the device.
+proc columnjoin {name device columns tag cx i k y {count 17}} {
+    set x [column $tag $cx $i $k $count]
+    set share [format %.4g [expr {1.0 / $columns}]]
     currentjoin $name $device $share via1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# Moves the gate pins of a row that were added since mark to the trunk of their net, which their
+# gate bars cross, so that no stub runs along a bar.
+proc retap {mark nets} {
+    for {set i $mark} {$i < [llength $::pins]} {incr i} {
+        lassign [lindex $::pins $i] net x y width layer
+        if {$net ni $nets} continue
+        # The via1 that row drew keeps a pad of metal2 with the enclosure that met2.5 asks.
+        rect metal2 [expr {$x + 0.04}] [expr {$y - 0.13}] [expr {$x + 0.36}] [expr {$y + 0.13}]
+        via via1 $::trunkx($net) $y
+        lset ::pins $i [list $net [expr {$::trunkx($net) - 0.2}] $y $width $layer]
+    }
 }
 
 # Adds cuts to a resistor terminal beside the one via1 that resarray draws.
@@ -130,18 +145,20 @@ set y [expr {$y - $h - $gap}]
 # Gain row
 set h [rowhalf M5]
 set y [expr {$y - $h}]
+set mark [llength $pins]
 row M5 sky130_fd_pr__pfet_01v8_lvt 0 $y $pattern {
-    {y -1.6 M D 0.45} {vcore 0 MRD S 0.6} {vcore 0 D ring 0.6} {yraw 1.6 R D 0.26}
+    {y -1.6 M D 0.5} {vcore 0 MRD S 0.7} {vcore 0 D ring 0.7} {yraw 1.6 R D 0.26}
 } split {x xr}
+retap $mark {x xr}
 rate y [expr {$y - 1.6}] m5.y.via2 xtia.xm5 1.0
 rate vcore $y m5.vcore.via2 xtia.xm5 1.25
 rate yraw [expr {$y + 1.6}] m5r.yraw.via2 xreplica.xm5 1.0
-strapjoin m5.y.strap xtia.xm5 1.0 [expr {$y - 1.6}] 0.45 $trunkx(y)
-strapjoin m5.vcore.strap xtia.xm5 1.25 $y 0.6 [expr {$trunkx(vcore) - 3.2}]
-columnjoin m5.y.via1 xtia.xm5 [expr {1 / 12.0}] M5 0 1 1 [expr {$y - 1.6}]
-columnjoin m5.vcore.via1 xtia.xm5 [expr {1 / 12.0}] M5 0 1 0 $y
-columnjoin m5r.yraw.via1 xreplica.xm5 [expr {1 / 3.0}] M5 0 5 1 [expr {$y + 1.6}]
-columnjoin m5r.vcore.via1 xreplica.xm5 [expr {1 / 3.0}] M5 0 5 0 $y
+strapjoin m5.y.strap xtia.xm5 1.0 [expr {$y - 1.6}] 0.5 $trunkx(y)
+strapjoin m5.vcore.strap xtia.xm5 1.25 $y 0.7 [expr {$trunkx(vcore) - 3.2}]
+columnjoin m5.y.via1 xtia.xm5 12 M5 0 1 1 [expr {$y - 1.6}]
+columnjoin m5.vcore.via1 xtia.xm5 12 M5 0 1 0 $y
+columnjoin m5r.yraw.via1 xreplica.xm5 3 M5 0 5 1 [expr {$y + 1.6}]
+columnjoin m5r.vcore.via1 xreplica.xm5 3 M5 0 5 0 $y
 set y [expr {$y - $h - $gap}]
 
 # Feedback resistors
@@ -156,17 +173,19 @@ set y [expr {$y - $h - $gap}]
 # Bleed row
 set h [rowhalf M6]
 set y [expr {$y - $h}]
+set mark [llength $pins]
 row M6 sky130_fd_pr__pfet_01v8_lvt 0 $y $pattern {
     {x -1.4 M D} {sb -0.7 M S} {vcore 0 D ring} {sbr 0.7 R S 0.26} {xr 1.4 R D 0.26}
 } common pb
+retap $mark pb
 rate x [expr {$y - 1.4}] m6.x.via2 xtia.xm6 1.0
 rate sb [expr {$y - 0.7}] m6.sb.via2 xtia.xm6 1.0
 rate sbr [expr {$y + 0.7}] m6r.sbr.via2 xreplica.xm6 1.0
 rate xr [expr {$y + 1.4}] m6r.xr.via2 xreplica.xm6 1.0
 strapjoin m6.x.strap xtia.xm6 1.0 [expr {$y - 1.4}] 0.3 $trunkx(x)
 strapjoin m6.sb.strap xtia.xm6 1.0 [expr {$y - 0.7}] 0.3 $trunkx(sb)
-columnjoin m6.x.via1 xtia.xm6 [expr {1 / 24.0}] M6 0 1 1 [expr {$y - 1.4}]
-columnjoin m6.sb.via1 xtia.xm6 [expr {1 / 24.0}] M6 0 1 0 [expr {$y - 0.7}]
+columnjoin m6.x.via1 xtia.xm6 24 M6 0 1 1 [expr {$y - 1.4}]
+columnjoin m6.sb.via1 xtia.xm6 24 M6 0 1 0 [expr {$y - 0.7}]
 set y [expr {$y - $h - $gap}]
 
 # Bleed degeneration
@@ -195,6 +214,10 @@ row M1 sky130_fd_pr__nfet_01v8_lvt $xc $y1 M {{in -1.2 M S} {in -1.2 M ring} {x 
 row M1R sky130_fd_pr__nfet_01v8_lvt $xc $y2 M {{inr -1.2 M S 0.26} {inr -1.2 M ring 0.26} {xr 1.2 M D 0.26}} common g1r
 rate in [expr {$y1 - 1.2}] m1.in.via2 xrgc.xm1 1.0
 rate x [expr {$y1 + 1.2}] m1.x.via2 xrgc.xm1 1.0
+strapjoin m1.in.strap xrgc.xm1 1.0 [expr {$y1 - 1.2}] 0.3 $trunkx(in)
+strapjoin m1.x.strap xrgc.xm1 1.0 [expr {$y1 + 1.2}] 0.3 $trunkx(x)
+columnjoin m1.in.via1 xrgc.xm1 8 M1 $xc 0 2 [expr {$y1 - 1.2}] 1
+columnjoin m1.x.via1 xrgc.xm1 8 M1 $xc 0 1 [expr {$y1 + 1.2}] 1
 rate inr [expr {$y2 - 1.2}] m1r.inr.via2 xreplica.xm1 1.0
 rate xr [expr {$y2 + 1.2}] m1r.xr.via2 xreplica.xm1 1.0
 set bottom [expr {$y2 - $h - $margin}]
@@ -228,16 +251,18 @@ set y [expr {$bottom - 0.4 - $gap}]
 # Booster row
 set h [rowhalf M2]
 set y [expr {$y - $h}]
+set mark [llength $pins]
 row M2 sky130_fd_pr__nfet_01v8_lvt 0 $y $pattern {
     {g1 -1.2 M D} {vss 0 MRD S} {vss 0 D ring} {g1r 1.2 R D 0.26}
 } split {in inr}
+retap $mark {in inr}
 rate g1 [expr {$y - 1.2}] m2.g1.via2 xrgc.xm2 1.0
 rate vss $y m2.vss.via2 xrgc.xm2 1.25
 rate g1r [expr {$y + 1.2}] m2r.g1r.via2 xreplica.xm2 1.0
 strapjoin m2.g1.strap xrgc.xm2 1.0 [expr {$y - 1.2}] 0.3 $trunkx(g1)
 strapjoin m2.vss.strap xrgc.xm2 1.25 $y 0.3 [expr {$trunkx(vss) - 3.2}]
-columnjoin m2.g1.via1 xrgc.xm2 [expr {1 / 12.0}] M2 0 1 1 [expr {$y - 1.2}]
-columnjoin m2.vss.via1 xrgc.xm2 [expr {1 / 12.0}] M2 0 1 0 $y
+columnjoin m2.g1.via1 xrgc.xm2 12 M2 0 1 1 [expr {$y - 1.2}]
+columnjoin m2.vss.via1 xrgc.xm2 12 M2 0 1 0 $y
 set y [expr {$y - $h - $gap}]
 
 # Booster loads
@@ -254,9 +279,11 @@ foreach tag {M3A M3B} {
     set size($tag) $size(M3)
     set h [rowhalf $tag]
     set y [expr {$y - $h}]
+    set mark [llength $pins]
     row $tag sky130_fd_pr__pfet_01v8_lvt 0 $y $pattern {
         {g1 -0.6 M D} {vcore 0 MRD S} {vcore 0 D ring} {g1r 0.6 R D 0.26}
     } common pbb
+    retap $mark pbb
     set row [string tolower $tag]
     rate g1 [expr {$y - 0.6}] $row.g1.via2 xrgc.xm3 0.5
     rate vcore $y $row.vcore.via2 xrgc.xm3 0.625
@@ -373,8 +400,8 @@ foreach shield $shields {
 cutarray via2 $trunkx(vss) $bar 2 1
 rect metal3 [expr {$trunkx(vss) - 0.6}] [expr {$bar - 0.5}] [expr {$capleft + 32.0}] [expr {$bar + 0.5}]
 rect metal3 $capleft [expr {$bar - 0.5}] [expr {$capleft + 32.0}] $sheet
-currentjoin vcore.trunk xbias.xmh 1.0 metal3 [expr {$trunkx(vcore) - 1.0}] -1.0 [expr {$trunkx(vcore) + 1.0}] 0.0
-currentjoin vss.trunk xbias.xmh 1.0 metal3 [expr {$trunkx(vss) - 1.0}] -1.0 [expr {$trunkx(vss) + 1.0}] 0.0
+currentjoin vcore.trunk xbias.xmh 1.0 metal3 [expr {$trunkx(vcore) - 0.8}] -3.0 [expr {$trunkx(vcore) + 0.8}] 0.0
+currentjoin vss.trunk xbias.xmh 1.0 metal3 [expr {$trunkx(vss) - 0.8}] -3.0 [expr {$trunkx(vss) + 0.8}] 0.0
 
 # PORTS
 foreach net $ports {

@@ -11,7 +11,8 @@ TIE_CUT := build/dnw_tie_cut
 layout: $(LAYOUT_BUILD)/core.mag
 
 # The loop bench breaks the main's and the replica's loops in the schematic blocks, so it takes
-# the drawn core's wiring on the loop nodes from the extraction as grounded capacitors.
+# the drawn core's wiring on the loop nodes from the extraction as grounded capacitors. The rule
+# also prints the replica's wiring over the main's on the nodes that the replica scales.
 loop-wiring: build/loop/wire_caps.sp
 
 build/extracted/core.spice: $(LAYOUT_BUILD)/core.mag circuits/core.sp circuits/rgc.sp circuits/tia_stage.sp circuits/replica.sp
@@ -21,7 +22,8 @@ build/loop/wire_caps.sp: build/extracted/core.spice scripts/node_caps.py
 	@mkdir -p $(@D)
 	python3 scripts/node_caps.py $< --node in=in --node x=x --node y=y --node xrgc_g1=xrgc.g1 --node xtia_sb=xtia.sb \
 		--node inr=inr --node xr=xr --node xreplica_yraw=xreplica.yraw --node xreplica_g1r=xreplica.g1r \
-		--node xreplica_sbr=xreplica.sbr -o $@
+		--node xreplica_sbr=xreplica.sbr -o $@ \
+		--ratio inr=in --ratio xr=x --ratio xreplica_yraw=y --ratio xreplica_g1r=xrgc_g1
 
 # Magic exits 0 after a Tcl error, so the DRC line that each script prints before saving is
 # required as well as the files.

@@ -53,35 +53,53 @@ def node_capacitance(text, nodes):
     return totals
 
 
+def pairs_of(items, option, form):
+    pairs = []
+    for item in items:
+        if item.count("=") != 1 or "" in item.split("="):
+            raise ValueError("%s wants %s, not '%s'" % (option, form, item))
+        pairs.append(tuple(item.split("=")))
+    return pairs
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="Wiring capacitance on chosen nodes of an extracted netlist, "
-                                     "written as grounded capacitors for a bench.")
+                                     "written as grounded capacitors for a bench, and the replica's wiring "
+                                     "over the main's.")
     parser.add_argument("netlist", help="extracted SPICE netlist")
-    parser.add_argument("--node", action="append", required=True, metavar="EXTRACTED=BENCH",
+    parser.add_argument("--node", action="append", default=[], metavar="EXTRACTED=BENCH",
                         help="a node of the netlist and the bench node that takes its capacitance")
-    parser.add_argument("-o", "--output", required=True)
+    parser.add_argument("--ratio", action="append", default=[], metavar="REPLICA=MAIN",
+                        help="print the wiring capacitance of a replica node over that of its main node")
+    parser.add_argument("-o", "--output", help="include file for the bench, needed with --node")
     args = parser.parse_args(argv)
 
     try:
-        pairs = []
-        for item in args.node:
-            if item.count("=") != 1 or "" in item.split("="):
-                raise ValueError("--node wants EXTRACTED=BENCH, not '%s'" % item)
-            pairs.append(tuple(item.split("=")))
+        pairs = pairs_of(args.node, "--node", "EXTRACTED=BENCH")
+        ratios = pairs_of(args.ratio, "--ratio", "REPLICA=MAIN")
+        if not pairs and not ratios:
+            raise ValueError("give at least one --node or --ratio")
+        if pairs and not args.output:
+            raise ValueError("--node needs -o")
         with open(args.netlist) as handle:
             text = handle.read()
-        totals = node_capacitance(text, [extracted for extracted, _ in pairs])
-        for extracted, _ in pairs:
-            if totals[extracted] == 0.0:
-                raise ValueError("no capacitor touches node '%s'" % extracted)
+        wanted = [extracted for extracted, _ in pairs] + [node for pair in ratios for node in pair]
+        totals = node_capacitance(text, wanted)
+        for node in wanted:
+            if totals[node] == 0.0:
+                raise ValueError("no capacitor touches node '%s'" % node)
     except (OSError, ValueError) as error:
         print("node_caps: %s" % error, file=sys.stderr)
         return 1
 
-    with open(args.output, "w") as handle:
-        handle.write("* Wiring capacitance of the drawn core, written by scripts/node_caps.py from %s\n" % args.netlist)
-        for extracted, bench in pairs:
-            handle.write("Cwire_%s %s 0 %.4gf\n" % (re.sub(r"\W", "_", bench), bench, totals[extracted] * 1e15))
+    if pairs:
+        with open(args.output, "w") as handle:
+            handle.write("* Wiring capacitance of the drawn core, written by scripts/node_caps.py from %s\n" % args.netlist)
+            for extracted, bench in pairs:
+                handle.write("Cwire_%s %s 0 %.4gf\n" % (re.sub(r"\W", "_", bench), bench, totals[extracted] * 1e15))
+    for replica, main in ratios:
+        print("wiring %s/%s = %.3f (%.1f fF over %.1f fF)" % (replica, main, totals[replica] / totals[main],
+                                                          totals[replica] * 1e15, totals[main] * 1e15))
     return 0
 
 

@@ -33,6 +33,31 @@ class NodeCaps(unittest.TestCase):
             lines = [line.split() for line in open(out) if not line.startswith("*")]
         self.assertEqual(lines, [["Cwire_x", "x", "0", "15.5f"], ["Cwire_ybench", "ybench", "0", "21f"]])
 
+    def test_ratio_printed(self):
+        out = io.StringIO()
+        with contextlib.redirect_stdout(out):
+            self.assertEqual(run(SMALL, "--ratio", "in=y"), 0)
+        self.assertEqual(out.getvalue().split(), ["wiring", "in/y", "=", "0.214", "(4.5", "fF", "over", "21.0", "fF)"])
+
+    def test_ratio_with_include(self):
+        with tempfile.TemporaryDirectory() as folder:
+            out = os.path.join(folder, "wire.sp")
+            with contextlib.redirect_stdout(io.StringIO()):
+                self.assertEqual(run(SMALL, "--node", "x=x", "--ratio", "x=y", "-o", out), 0)
+            self.assertTrue(os.path.isfile(out))
+
+    def test_ratio_of_unknown_node_fails(self):
+        self.assertEqual(run(SMALL, "--ratio", "g1r=g1"), 1)
+
+    def test_bad_ratio_argument_fails(self):
+        self.assertEqual(run(SMALL, "--ratio", "inr"), 1)
+
+    def test_node_without_output_fails(self):
+        self.assertEqual(run(SMALL, "--node", "x=x"), 1)
+
+    def test_nothing_asked_fails(self):
+        self.assertEqual(run(SMALL), 1)
+
     def test_suffixes(self):
         self.assertAlmostEqual(node_caps.value("2p"), 2e-12)
         self.assertAlmostEqual(node_caps.value("2.5e-15"), 2.5e-15)
