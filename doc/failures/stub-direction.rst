@@ -10,5 +10,5 @@ at the end of the bar was left with no metal2 beyond its own, which gave 80 more
 Every stub now runs from the smaller of the pin and the trunk's far edge to the larger of 0.45 um right of the pin and
 the trunk's near edge, so it covers its via whichever way it runs. A moved gate pin leaves a 0.32 by 0.26 um pad of
 metal2 on the old via1. In the same drawing RW's vcore stub ran 0.05 um from the vss stub at the end of R1's replica
-chain (met2.2); RW now sits at R1's centre height with dnw at its top. The three runs after these fixes reported no
+chain (met2.2); RW now sits at R1's centre height with dnw at its top. After these fixes layout/core.tcl reports no DRC
 error.
