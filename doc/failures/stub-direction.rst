@@ -7,8 +7,7 @@ R2, 0.04 um), the stub ended at the trunk's via2 pad and covered the via1 by 0.0
 met2.5. Where a gate pin was moved from the end of its bar to the crossing of its trunk, the via1 that `row` had drawn
 at the end of the bar was left with no metal2 beyond its own, which gave 80 more.
 
-Every stub now runs from the smaller of the pin and the trunk's far edge to the larger of 0.45 um right of the pin and
-the trunk's near edge, so it covers its via whichever way it runs. A moved gate pin leaves a 0.32 by 0.26 um pad of
-metal2 on the old via1. In the same drawing RW's vcore stub ran 0.05 um from the vss stub at the end of R1's replica
-chain (met2.2); RW now sits at R1's centre height with dnw at its top. After these fixes layout/core.tcl reports no DRC
-error.
+Every stub now spans both the trunk's via2 pad and the pin out to 0.45 um on its right, so it covers its via1 whichever
+way it runs. A moved gate pin leaves a 0.32 by 0.26 um pad of metal2 on the old via1. In the same drawing RW's vcore
+stub ran 0.05 um from the vss stub at the end of R1's replica chain (met2.2); RW now sits at R1's centre height with
+dnw at its top. After these fixes layout/core.tcl reports no DRC error.
