@@ -118,9 +118,8 @@ set y 0.0
 # Load resistors, with the replica's low-pass to their left
 set h [arrayhalf RY]
 set y [expr {$y - $h}]
-set ry $y
 set head [expr {[dict get $size(RY) l] / 2.0}]
-set pitchy [expr {[dict get $size(RY) w] + 0.48}]
+set strip [expr {[dict get $size(RY) w] + 0.48}]
 resarray RY sky130_fd_pr__res_high_po_2p85 0 $y {y vss yraw vss} 0
 rate y [expr {$y + $head + 0.25}] ry.top.via2 xtia.xm5 1.0 0.7
 rate vss [expr {$y - $head - 0.25}] ry.bottom.via2 xtia.xm5 1.0 0.7
@@ -133,10 +132,10 @@ currentjoin ry.top.strap xtia.xm5 1.0 metal2 1.0 [expr {$y + $head - 0.4}] 3.0 [
 currentjoin ry.bottom.strap xtia.xm5 1.0 metal2 1.0 [expr {$y - $head - 0.9}] 3.0 [expr {$y - $head + 0.4}]
 # The replica's chain runs at a quarter of the current, which still asks two via1 cuts at each
 # join; its strips 2 and 4 meet on metal2 at the top.
-terminal ryr.top xreplica.xm5 1.0 [expr {-2 * $pitchy}] [expr {$y + $head + 0.8}] 2
-terminal ryr.bottom xreplica.xm5 1.0 [expr {2 * $pitchy}] [expr {$y + $head + 1.35}] 2
-terminal ryr.link.left xreplica.xm5 1.0 [expr {-$pitchy}] [expr {$y + $head + 1.9}] 2
-terminal ryr.link.right xreplica.xm5 1.0 [expr {$pitchy}] [expr {$y + $head + 1.9}] 2
+terminal ryr.top xreplica.xm5 1.0 [expr {-2 * $strip}] [expr {$y + $head + 0.8}] 2
+terminal ryr.bottom xreplica.xm5 1.0 [expr {2 * $strip}] [expr {$y + $head + 1.35}] 2
+terminal ryr.link.left xreplica.xm5 1.0 [expr {-$strip}] [expr {$y + $head + 1.9}] 2
+terminal ryr.link.right xreplica.xm5 1.0 [expr {$strip}] [expr {$y + $head + 1.9}] 2
 set x [expr {-[arraywidth RY] / 2.0 - $gap - [arraywidth RLP] / 2.0}]
 # Its top terminal shares the height of the array's replica terminal, so both leave on one stub.
 resistor RLP sky130_fd_pr__res_high_po_0p69 $x [expr {$y + $head + 0.8 - [dict get $size(RLP) l] / 2.0 - 1.0}] yraw yr -2.0
