@@ -12,10 +12,11 @@ include mk/crossings.mk
 include mk/layout.mk
 include mk/cj_sweep.mk
 include mk/datasheet.mk
+include mk/density.mk
 
 # TESTS
 
-test: check-sequencer check-layout
+test: check-sequencer check-layout check-density
 	python3 tests/test_prbs_pwl.py
 	python3 tests/test_bench_times.py
 	python3 tests/test_crossings_table.py
@@ -23,6 +24,8 @@ test: check-sequencer check-layout
 	python3 tests/test_response.py
 	python3 tests/test_cj_sweep.py
 	python3 tests/test_datasheet_plots.py
+	python3 tests/test_check_density.py
+	yosys -q -p 'read_verilog macro/fienrx.v; hierarchy -top fienrx'
 
 check: all test signoff
 

@@ -68,7 +68,8 @@ def read_joins(path):
             x1, y1, x2, y2 = (float(word) for word in words[4:])
         except ValueError:
             raise DensityError(f"{path}: '{line}' has a word that is not a number")
-        if not 0 < share <= 1 or x1 >= x2 or y1 >= y2:
+        # A share above 1 is a join that also carries a scaled copy's current (main and replica).
+        if not 0 < share <= 4 or x1 >= x2 or y1 >= y2:
             raise DensityError(f"{path}: join {name} has share {share} or an empty box")
         joins.append((name, device, share, layer, (x1, y1, x2, y2)))
     return joins
