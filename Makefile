@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all check test signoff characterise clean
 
-all: sequencer layout loop-wiring
+all: sequencer layout loop-wiring macro
 
 include mk/sequencer.mk
 include mk/crossings.mk
@@ -13,6 +13,7 @@ include mk/layout.mk
 include mk/cj_sweep.mk
 include mk/datasheet.mk
 include mk/density.mk
+include mk/macro.mk
 
 # TESTS
 

@@ -11,8 +11,8 @@ Fienrx wake-up and 1 Gb/s PRBS7 pattern
 * SUPPLY AND PACKAGE
 Vsupply supply 0 {vdd}
 Rpackage supply bond 1
+* The on-chip decoupling is the macro's own.
 Lpackage bond vdd 1n
-XCdecouple vdd 0 sky130_fd_pr__cap_mim_m3_1 w=200 l=250
 
 * REFERENCE SOURCE
 * The diode's supply copies vdd on the chip's side of the package, as its output device sees it. A

@@ -10,4 +10,7 @@ Xbias iref pd fast fast_n nb pb pbb vcore vdd vss bias
 .subckt fienrx in out ref iref clk pd ready vdd vss
 Xanalog in out ref iref pd fast fast_n clamp clamp_n vdd vss fienrx_analog
 Xsequencer clamp clamp_n clk fast fast_n pd ready vss vdd sequencer
+
+* DECOUPLING
+XCdecouple vss vdd vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 m=80 ad=4.64 as=6.96 pd=32 ps=50.8 ; 80 pF of gate on vdd, so the clock's supply current stays on the chip
 .ends fienrx

@@ -286,9 +286,9 @@ proc writejoins {cell} {
 # CUT ARRAYS
 # A via area that gives exactly nx by ny cuts in the GDS, centred on x, y, with the metal around it
 # that the kit's enclosure rules ask for. Returns the via area as x1 y1 x2 y2.
-array set cutborder {mcon 0.0 via1 0.055 via2 0.04 via3 0.06}
-array set cutwidth {mcon 0.17 via1 0.15 via2 0.2 via3 0.2}
-array set cutspace {mcon 0.19 via1 0.17 via2 0.2 via3 0.2}
+array set cutborder {mcon 0.0 via1 0.055 via2 0.04 via3 0.06 via4 0.19}
+array set cutwidth {mcon 0.17 via1 0.15 via2 0.2 via3 0.2 via4 0.8}
+array set cutspace {mcon 0.19 via1 0.17 via2 0.2 via3 0.2 via4 0.8}
 proc cutspan {type n} {
     return [expr {2 * $::cutborder($type) + $n * $::cutwidth($type) + ($n - 1) * $::cutspace($type)}]
 }
@@ -307,7 +307,11 @@ proc cutarray {type x y nx ny} {
             rect metal3 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
         }
         via3 {
+            rect metal3 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
             rect metal4 [expr {$x1 - 0.01}] [expr {$y1 - 0.01}] [expr {$x2 + 0.01}] [expr {$y2 + 0.01}]
+        }
+        via4 {
+            rect metal5 [expr {$x1 - 0.12}] [expr {$y1 - 0.12}] [expr {$x2 + 0.12}] [expr {$y2 + 0.12}]
         }
     }
     rect $type $x1 $y1 $x2 $y2
@@ -315,7 +319,7 @@ proc cutarray {type x y nx ny} {
 }
 
 # Cuts for a current in uA against the kit's limit per cut at 90 C, with a quarter of margin.
-array set cutlimit {mcon 360 via1 290 via2 480 via3 480}
+array set cutlimit {mcon 360 via1 290 via2 480 via3 480 via4 2490}
 proc cutsfor {type current} {
     return [expr {max(1, int(ceil($current * 1.25 / $::cutlimit($type))))}]
 }

@@ -1,0 +1,241 @@
+# FLOORPLAN
+# The signal runs left to right: in on the left edge, the core, the followers above it, out and ref
+# on the right edge. The bias block sits over the core's supply end, the decoupling beside the core,
+# and the sequencer in the bottom right corner, farthest from in. Leaf origins in um.
+set leaf(core)      {48.475 163.2}
+set leaf(sequencer) {296.0 18.0}
+set decapx 126.0                   ;# left edge of the decoupling rows
+set decaptop 124.0
+set width 372.0
+set height 300.0
+
+# DECOUPLING
+# nfet_01v8 gates on vdd over vss: 1 pF a unit of four 8/4 um fingers, 80 units.
+set size(DC) {w 8 l 4 nf 4}
+set pattern MMMMMMMM
+set decaprows 10
+
+# BRANCH CURRENTS
+# uA at ff_hot from the op bench. vdd and analog vss carry the header's current, both followers'
+# and the sequencer's, which the header's share of 1.3 covers.
+array set current {xrgc.xm1 166.5 xbias.xmh 2329.9 xbuffer.xm7 305.9 xbias.xmn1 85.9 xbias.xmn2 86.8}
+set supplyshare 1.3
+
+# SEQUENCER
+set sequencergds ../flow/results/sky130hd/sequencer/base/6_final.gds
+
+source draw.tcl
+
+# LEAF PORTS
+# Port rectangles of a leaf, from its .mag file, in um of the leaf's own frame.
+proc leafports {cell} {
+    set file [open $cell.mag]
+    set lines [split [read $file] \n]
+    close $file
+    set ports {}
+    foreach line $lines {
+        if {[lindex $line 0] ne "rlabel"} continue
+        set words [lrange $line 2 end]
+        if {[lindex $words 0] eq "s"} { set words [lrange $words 1 end] }
+        lassign $words x1 y1 x2 y2 position name
+        dict set ports $name [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+    }
+    return $ports
+}
+
+# Centre of a placed leaf's port, in the top's frame.
+proc at {instance port} {
+    lassign $::origin($instance) ox oy
+    lassign [dict get $::ports($::cellof($instance)) $port] x1 y1 x2 y2
+    return [list [expr {$ox + ($x1 + $x2) / 2.0}] [expr {$oy + ($y1 + $y2) / 2.0}]]
+}
+
+proc place {instance cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [q $x]um [q $y]um
+    identify $instance
+    select clear
+    set ::origin($instance) [list $x $y]
+    set ::cellof($instance) $cell
+    if {![info exists ::ports($cell)]} { set ::ports($cell) [leafports $cell] }
+}
+
+# WIRES
+# Axis-aligned segments of a given width between two points, and via stacks.
+proc hwire {layer y x1 x2 width} {
+    rect $layer [expr {min($x1, $x2) - $width / 2.0}] [expr {$y - $width / 2.0}] \
+        [expr {max($x1, $x2) + $width / 2.0}] [expr {$y + $width / 2.0}]
+}
+proc vwire {layer x y1 y2 width} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {min($y1, $y2) - $width / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {max($y1, $y2) + $width / 2.0}]
+}
+
+# Cuts of a via between two wires of one net, sized for the current in uA that it carries.
+proc rated {type x y current {columns 4}} {
+    set count [cutsfor $type $current]
+    set nx [expr {min($count, $columns)}]
+    set ny [expr {int(ceil($count / double($nx)))}]
+    return [cutarray $type $x $y $nx $ny]
+}
+
+# A tap ring of width w around a rectangle, on diffusion, local interconnect and metal1. An n-tap
+# ring sits in its own n-well.
+proc ring {kind x1 y1 x2 y2 w} {
+    set diff [expr {$kind eq "ptap" ? "psd" : "nsd"}]
+    set contact [expr {$kind eq "ptap" ? "psc" : "nsc"}]
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $w}] $x1 [expr {$y2 - $w}] $x2 $y2 \
+                           $x1 $y1 [expr {$x1 + $w}] $y2 [expr {$x2 - $w}] $y1 $x2 $y2] {
+        if {$kind eq "ntap"} { rect nwell [expr {$a - 0.2}] [expr {$b - 0.2}] [expr {$c + 0.2}] [expr {$d + 0.2}] }
+        rect $diff $a $b $c $d
+        rect locali $a $b $c $d
+        rect metal1 $a $b $c $d
+    }
+    set e [expr {($w - 0.17) / 2.0}]
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $w}] $x1 [expr {$y2 - $w}] $x2 $y2 \
+                           $x1 $y1 [expr {$x1 + $w}] $y2 [expr {$x2 - $w}] $y1 $x2 $y2] {
+        rect $contact [expr {$a + $e}] [expr {$b + $e}] [expr {$c - $e}] [expr {$d - $e}]
+        rect mcon [expr {$a + $e}] [expr {$b + $e}] [expr {$c - $e}] [expr {$d - $e}]
+    }
+}
+
+# DRAWING
+# A saved fienrx.mag would be loaded and its instances moved again, so every run starts without it.
+file mkdir ../build/layout
+cd ../build/layout
+file delete fienrx.mag fienrx.gds fienrx.lef
+gds readonly true
+gds read $sequencergds
+load sequencer
+save sequencer
+addpath .
+load fienrx
+box values 0 0 0 0
+
+# LEAVES
+place core core {*}$leaf(core)
+place sequencer sequencer {*}$leaf(sequencer)
+lassign $leaf(core) corex corey
+lassign $leaf(sequencer) seqx seqy
+
+# RAILS
+# vdd runs along the top edge and analog vss along the bottom; logic vss reaches the vss pin on its
+# own wire, so the two meet only at the pin.
+set railw 6.0
+set vsspin {282.0 290.0}
+rect metal4 2.0 0.0 [lindex $vsspin 1] $railw
+rect metal4 2.0 [expr {$height - $railw}] [expr {$width - 2.0}] $height
+
+# Stack of vias from metal1 to metal4 at x, y, for a current in uA.
+proc stack {x y current} {
+    foreach layer {metal2 metal3} { rect $layer [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}] }
+    foreach type {via1 via2 via3} { rated $type $x $y $current 2 }
+}
+
+# INPUT STAGE RING
+# A p+ ring on analog vss around the core keeps the sequencer's substrate current off in.
+set corebox {12.0 14.0 119.685 163.41}
+lassign $corebox cx1 cy1 cx2 cy2
+set ringbox [list [expr {$cx1 - 4.0}] [expr {$cy1 - 4.0}] [expr {$cx2 + 4.0}] [expr {$cy2 + 4.0}]]
+ring ptap {*}$ringbox 0.6
+foreach x {20.0 60.0 100.0} {
+    rect metal1 [expr {$x - 0.5}] 3.0 [expr {$x + 0.5}] [expr {[lindex $ringbox 1] + 0.6}]
+    stack $x 3.0 100
+}
+
+# INPUT
+# in leaves the top end of the core's own trunk on metal4, over the core's left part, which has no
+# metal4, to the left edge.
+lassign [at core in] inx iny
+rect metal3 [expr {$inx - 0.3}] [expr {$iny - 0.3}] [expr {$inx + 0.3}] [expr {$iny + 0.3}]
+rated via3 $inx $iny $current(xrgc.xm1) 1
+hwire metal4 $iny 0.0 $inx 0.6
+set pinbox(in) [list 0.0 [expr {$iny - 0.3}] 1.0 [expr {$iny + 0.3}] metal4]
+
+# DECOUPLING
+set pins {}
+set half [rowhalf DC]
+set decapw [rowwidth DC]
+set y [expr {$cy1 + $half}]
+for {set k 0} {$k < $decaprows} {incr k} {
+    set size(DC$k) $size(DC)
+    row DC$k sky130_fd_pr__nfet_01v8 [expr {$decapx + $decapw / 2.0}] $y $pattern {
+        {vss -1.6 M S 0.6} {vss 1.6 M D 0.6} {vss 0 M ring 0.6}
+    } common vdd
+    set decapend $y
+    set y [expr {$y + 2 * $half + 1.0}]
+}
+set trunk(vss) [expr {$decapx - 1.5}]
+set trunk(vdd) [expr {$decapx + $decapw + 1.5}]
+foreach entry $pins {
+    lassign $entry net x y w layer
+    rect metal2 [expr {min($x, $trunk($net) - 0.3)}] [expr {$y - $w / 2.0}] [expr {max($x + 0.45, $trunk($net) + 0.3)}] [expr {$y + $w / 2.0}]
+    cutarray via2 $trunk($net) $y 2 1
+}
+set decaptop [expr {$decapend + $half}]
+vwire metal3 $trunk(vss) 3.0 $decaptop 1.2
+stack $trunk(vss) 3.0 100
+vwire metal3 $trunk(vdd) $cy1 $decaptop 1.2
+
+# SEQUENCER
+# An n-well ring on vdd around the routed cells. Their supplies are metal5 stripes, extended out of
+# the cell: logic vss to the left and down to the vss pin, vdd to the right and up to the rail.
+set riser [expr {$width - 2.5}]
+set seqbox [list [expr {$seqx - 4.0}] [expr {$seqy - 4.0}] [expr {$seqx + 64.0}] [expr {$seqy + 64.0}]]
+ring ntap {*}$seqbox 0.6
+set logicvss [expr {$seqx - 8.5}]
+foreach stripe {18.24 45.44} {
+    set y [expr {$seqy + $stripe}]
+    rect metal5 [expr {$logicvss - 1.0}] $y [expr {$seqx + 5.2}] [expr {$y + 1.6}]
+    cutarray via4 $logicvss [expr {$y + 0.8}] 1 1
+}
+vwire metal4 $logicvss 0.0 [expr {$seqy + 46.24}] 1.6
+set y [expr {$seqy + 31.84}]
+rect metal5 [expr {$seqx + 54.6}] $y [expr {$riser + 1.0}] [expr {$y + 1.6}]
+cutarray via4 $riser [expr {$y + 0.8}] 1 1
+set tie [expr {$seqy + 8.0}]
+vwire metal4 $riser $tie $height 1.6
+rect metal1 [lindex $seqbox 2] [expr {$tie - 0.5}] [expr {$riser + 0.6}] [expr {$tie + 0.5}]
+stack $riser $tie 100
+
+# Pins of the routed cells carry no metal under their labels, so each is painted over here.
+foreach port {clk ready pd clamp clamp_n fast fast_n} {
+    lassign [dict get $ports(sequencer) $port] x1 y1 x2 y2
+    rect metal3 [expr {$seqx + $x1}] [expr {$seqy + $y1}] [expr {$seqx + $x2}] [expr {$seqy + $y2}]
+}
+
+# clk and ready reach the bottom edge on metal3.
+lassign [at sequencer clk] x y
+set clkx [expr {$seqx - 5.0}]
+hwire metal3 $y $clkx $x 0.3
+vwire metal3 $clkx 0.0 $y 0.3
+set pinbox(clk) [list [expr {$clkx - 0.15}] 0.0 [expr {$clkx + 0.15}] 1.0 metal3]
+lassign [at sequencer ready] x y
+set readyx [expr {$seqx + 65.0}]
+hwire metal3 $y $x $readyx 0.3
+vwire metal3 $readyx 0.0 $y 0.3
+set pinbox(ready) [list [expr {$readyx - 0.15}] 0.0 [expr {$readyx + 0.15}] 1.0 metal3]
+
+# pd and the sequencer's outputs climb to the channel on metal4, one column each; a column further
+# right takes a higher track, so no track crosses another net's column.
+set columns {pd clamp clamp_n fast fast_n}
+set k 0
+foreach net $columns {
+    lassign [at sequencer $net] x y
+    set columnx($net) [expr {$seqx + 66.2 + 1.2 * $k}]
+    set columny($net) $y
+    hwire metal3 $y $x $columnx($net) 0.3
+    cutarray via3 $columnx($net) $y 1 1
+    incr k
+}
+set pinbox(pd) [list [expr {$columnx(pd) - 0.2}] 0.0 [expr {$columnx(pd) + 0.2}] 1.0 metal4]
+vwire metal4 $columnx(pd) 0.0 $columny(pd) 0.4
+
+# DECOUPLING SUPPLY
+# The rows' vdd trunk climbs over the sequencer's columns on metal5 to the vdd riser.
+set y [expr {$decaptop - 1.0}]
+rect metal3 [expr {$trunk(vdd) - 0.6}] [expr {$y - 0.6}] [expr {$trunk(vdd) + 0.6}] $decaptop
+cutarray via3 $trunk(vdd) $y 2 2
+cutarray via4 $trunk(vdd) $y 1 1
+rect metal5 [expr {$trunk(vdd) - 0.8}] [expr {$y - 0.8}] [expr {$riser + 0.8}] [expr {$y + 0.8}]
+cutarray via4 $riser $y 1 1
