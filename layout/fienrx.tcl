@@ -2,12 +2,24 @@
 # The signal runs left to right: in on the left edge, the core, the followers above it, out and ref
 # on the right edge. The bias block sits over the core's supply end, the decoupling beside the core,
 # and the sequencer in the bottom right corner, farthest from in. Leaf origins in um.
-set leaf(core)      {48.475 163.2}
-set leaf(sequencer) {296.0 18.0}
-set decapx 126.0                   ;# left edge of the decoupling rows
-set decaptop 124.0
+set leaf(core)       {48.475 163.2}
+set leaf(sequencer)  {296.0 18.0}
+set leaf(buffer)     {284.0 248.93}   ;# top left corners of the followers, the reference one above
+set leaf(buffer_ref) {284.0 307.86}
+set leaf(bias)       {10.0 204.0}     ;# lower left corner
+set decapx 126.0                      ;# left edge of the decoupling rows
 set width 372.0
-set height 300.0
+set height 320.0
+
+# CHANNEL
+# Nets between the leaves run on metal4 tracks between the core and the blocks above it, and reach
+# them on metal3, so only a track and a drop of one net ever meet. From the bottom: vss first, since
+# it leaves the channel downwards; the sequencer's columns take rising tracks from left to right.
+set tracks {
+    vss 173.0 1.6  vcore 176.0 1.6  pbb 178.5 0.4  pb 180.0 0.4  y 181.5 0.4  yr 183.0 0.4
+    nb 184.5 0.4  iref 186.0 0.4  pd 187.5 0.4  clamp 189.0 0.4  clamp_n 190.5 0.4  fast 192.0 0.4
+    fast_n 193.5 0.4
+}
 
 # DECOUPLING
 # nfet_01v8 gates on vdd over vss: 1 pF a unit of four 8/4 um fingers, 80 units.
@@ -54,10 +66,22 @@ proc place {instance cell x y} {
     box values 0 0 0 0
     getcell $cell child 0 0 parent [q $x]um [q $y]um
     identify $instance
+    set ::bbox($instance) [lmap value [select bbox] {expr {$value * 0.005}}]
     select clear
     set ::origin($instance) [list $x $y]
     set ::cellof($instance) $cell
     if {![info exists ::ports($cell)]} { set ::ports($cell) [leafports $cell] }
+}
+
+# Places a leaf with the lower left corner of its bounding box at x, y.
+proc placecorner {instance cell x y} {
+    place $instance $cell 0 0
+    lassign $::bbox($instance) x1 y1
+    select cell $instance
+    shift [expr {$x - $x1}] [expr {$y - $y1}]
+    select clear
+    set ::origin($instance) [list [expr {$x - $x1}] [expr {$y - $y1}]]
+    set ::bbox($instance) [list $x $y [expr {$x + [lindex $::bbox($instance) 2] - $x1}] [expr {$y + [lindex $::bbox($instance) 3] - $y1}]]
 }
 
 # WIRES
@@ -115,6 +139,9 @@ box values 0 0 0 0
 # LEAVES
 place core core {*}$leaf(core)
 place sequencer sequencer {*}$leaf(sequencer)
+place buffer sf_buffer {*}$leaf(buffer)
+place buffer_ref sf_buffer {*}$leaf(buffer_ref)
+placecorner bias bias {*}$leaf(bias)
 lassign $leaf(core) corex corey
 lassign $leaf(sequencer) seqx seqy
 
@@ -239,3 +266,181 @@ cutarray via3 $trunk(vdd) $y 2 2
 cutarray via4 $trunk(vdd) $y 1 1
 rect metal5 [expr {$trunk(vdd) - 0.8}] [expr {$y - 0.8}] [expr {$riser + 0.8}] [expr {$y + 0.8}]
 cutarray via4 $riser $y 1 1
+
+# CHANNEL ROUTES
+foreach {net y w} $tracks {
+    set track($net) $y
+    set trackw($net) $w
+}
+
+# A drop runs on metal3 from y to its net's track at x and joins it with via3 cuts for the current.
+proc drop {net x y {width 0.4} {current 100}} {
+    vwire metal3 $x $y $::track($net) $width
+    rated via3 $x $::track($net) $current [expr {$width >= 1.2 ? 3 : 1}]
+    lappend ::span($net) $x
+}
+
+# Core ports rise from the tops of the core's trunks, at its origin's height.
+set coretop [expr {$corey - 0.5}]
+foreach {net w load} {vss 1.2 2330 vcore 1.2 2330 pbb 0.4 100 pb 0.4 100 y 0.4 100 yr 0.4 100} {
+    lassign [at core $net] x y
+    drop $net $x $coretop $w $load
+}
+
+# Analog vss leaves the channel at the decoupling's vss trunk, which runs down to the rail.
+vwire metal4 $trunk(vss) $decaptop $track(vss) 1.6
+rated via3 $trunk(vss) $decaptop $current(xbias.xmh) 3
+lappend span(vss) $trunk(vss)
+
+# The sequencer's columns end on their tracks.
+foreach net $columns {
+    vwire metal4 $columnx($net) $columny($net) $track($net) 0.4
+    lappend span($net) $columnx($net)
+}
+
+# FOLLOWERS
+# The lower follower drives out; the upper one drives ref and, through the lower one's hold switch,
+# out while the clamp is on. Their right-edge pins leave to the right; the lower one's bottom pins
+# drop straight into the channel, the upper one's cross the gap between them on metal4 and drop
+# down the left side, beside the two inputs.
+lassign $leaf(buffer) bx by
+set bottom [expr {$by - 44.93}]
+foreach net {nb clamp clamp_n pd} {
+    lassign [at buffer $net] x y
+    drop $net $x $bottom
+}
+lassign [at buffer vss] x y
+drop vss [expr {$bx + 5.0}] $bottom 1.2 $current(xbuffer.xm7)
+
+set k 0
+foreach {instance net} {buffer y buffer_ref yr} {
+    lassign [at $instance in] x y
+    set xcolumn [expr {$bx - 1.5 - 1.2 * $k}]
+    hwire metal3 $y $xcolumn $x 0.3
+    drop $net $xcolumn $y
+    incr k
+}
+
+lassign $leaf(buffer_ref) rx ry
+set gap [expr {$ry - 44.93}]
+set k 0
+foreach {net pinnet} {nb nb pd pd vss vss} {
+    lassign [at buffer_ref $pinnet] x y
+    if {$net eq "vss"} { set x [expr {$rx + 5.0}] }
+    set ygap [expr {$gap - 2.0 - 1.2 * $k}]
+    set xcolumn [expr {$bx - 3.9 - 1.2 * $k}]
+    vwire metal3 $x $gap $ygap 0.4
+    rated via3 $x $ygap 100 1
+    hwire metal4 $ygap $xcolumn $x 0.4
+    rated via3 $xcolumn $ygap 100 1
+    drop $net $xcolumn $ygap
+    incr k
+}
+
+# The reference follower's clamp is tied open: clamp to its vss, clamp_n down to the lower
+# follower's vdd edge.
+lassign [at buffer_ref clamp] x y
+hwire metal3 $y [expr {$rx + 40.0}] $x 0.5
+lassign [at buffer_ref clamp_n] x y
+vwire metal3 $x $y [expr {$by - 0.5}] 0.3
+
+# Right edge: out and ref to the macro's edge, the hold link on metal4.
+set right [expr {$bx + 50.7}]
+foreach {instance net} {buffer out buffer_ref out} {
+    lassign [at $instance $net] x y
+    hwire metal3 $y $x $width 0.5
+    set pinbox([expr {$instance eq "buffer" ? "out" : "ref"}]) [list [expr {$width - 1.0}] [expr {$y - 0.25}] $width [expr {$y + 0.25}] metal3]
+}
+set link [expr {$right + 1.5}]
+foreach {instance net} {buffer hold buffer_ref hold buffer_ref follower} {
+    lassign [at $instance $net] x y
+    hwire metal3 $y $x $link 0.3
+    rated via3 $link $y 100 1
+    lappend holdspan $y
+}
+vwire metal4 $link [tcl::mathfunc::min {*}$holdspan] [tcl::mathfunc::max {*}$holdspan] 0.4
+
+# vdd: the upper follower's top edge joins the rail; the lower one's runs right and up on metal4.
+lassign [at buffer_ref vdd] x y
+foreach dx {8.0 25.0 42.0} {
+    vwire metal3 [expr {$rx + $dx}] $y [expr {$height - 3.0}] 0.6
+    rated via3 [expr {$rx + $dx}] [expr {$height - 3.0}] $current(xbuffer.xm7) 2
+}
+set riserb [expr {$right + 3.5}]
+rect metal3 $right [expr {$by - 1.0}] [expr {$riserb + 0.5}] $by
+rated via3 $riserb [expr {$by - 0.5}] $current(xbuffer.xm7) 2
+vwire metal4 $riserb [expr {$by - 0.5}] [expr {$height - 3.0}] 0.6
+
+# BIAS
+# The bias block's bottom pins drop into the channel. Its right-edge pins leave to the right on
+# metal3 and drop beside it, the lowest pin in the leftmost column, so no stub crosses a drop.
+lassign $bbox(bias) bx1 by1 bx2 by2
+foreach net {iref pd fast fast_n} {
+    lassign [at bias $net] x y
+    drop $net $x $by1
+}
+lassign [at bias vss] x y
+drop vss $x $by1 1.2 $current(xbias.xmh)
+set sides {}
+foreach net {nb pb pbb vcore} {
+    lassign [at bias $net] x y
+    lappend sides [list $y $net $x]
+}
+set k 0
+foreach entry [lsort -real -index 0 $sides] {
+    lassign $entry y net x
+    set w [expr {$net eq "vcore" ? 1.2 : 0.4}]
+    set xcolumn [expr {$bx2 + 2.0 + 2.0 * $k}]
+    hwire metal3 $y $x $xcolumn $w
+    drop $net $xcolumn $y $w [expr {$net eq "vcore" ? $current(xbias.xmh) : 100}]
+    incr k
+}
+set pinbox(iref) [list 0.0 [expr {$track(iref) - 0.2}] 1.0 [expr {$track(iref) + 0.2}] metal4]
+lappend span(iref) 0.0
+
+# The header's current comes from the rail through several drops.
+lassign [at bias vdd] x y
+foreach dx {0.2 0.5 0.8} {
+    set xv [expr {$bx1 + $dx * ($bx2 - $bx1)}]
+    vwire metal3 $xv $by2 [expr {$height - 3.0}] 1.2
+    rated via3 $xv [expr {$height - 3.0}] [expr {$current(xbias.xmh) / 2.0}] 3
+}
+
+# TRACKS
+foreach {net y w} $tracks {
+    set x1 [tcl::mathfunc::min {*}$span($net)]
+    set x2 [tcl::mathfunc::max {*}$span($net)]
+    hwire metal4 $y $x1 $x2 $w
+}
+
+# PINS
+# The vss pin covers the only place where analog and logic vss meet.
+set pinbox(vdd) [list 150.0 [expr {$height - 1.0}] 160.0 $height metal4]
+set pinbox(vss) [list [lindex $vsspin 0] 0.0 [lindex $vsspin 1] $railw metal4]
+foreach net [lsort [array names pinbox]] {
+    lassign $pinbox($net) x1 y1 x2 y2 layer
+    rect $layer $x1 $y1 $x2 $y2
+    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    label $net c $layer
+    port make
+}
+# clamp and fast are labelled for the macro bench's nodesets.
+foreach net {clamp fast} {
+    lassign [at sequencer $net] x y
+    box values [q [expr {$x - 0.3}]]um [q [expr {$y - 0.1}]]um [q [expr {$x + 0.3}]]um [q [expr {$y + 0.1}]]um
+    label $net c metal3
+}
+
+# CHECK AND WRITE
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+puts "DRC errors: [drc list count total]"
+foreach {why boxes} [drc listall why] { puts "DRC: $why ([llength $boxes]) [lrange $boxes 0 2]" }
+property FIXED_BBOX "0 0 [expr {round($width * 200)}] [expr {round($height * 200)}]"
+save fienrx
+writeall force
+gds write fienrx.gds
+lef write fienrx -hide
+quit -noprompt

@@ -5,9 +5,10 @@ import klayout.db as db
 import klayout.lay as lay
 
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-gds = os.path.join(root, "build", "layout", "core.gds")
 png = sys.argv[1] if len(sys.argv) > 1 else os.path.join(root, "doc", "core_layout.png")
 width = int(sys.argv[2]) if len(sys.argv) > 2 else 900
+cell = sys.argv[3] if len(sys.argv) > 3 else "core"
+gds = os.path.join(root, "build", "layout", cell + ".gds")
 
 # GDS layer, fill colour and dither pattern, drawn bottom up
 styles = [
@@ -22,6 +23,7 @@ styles = [
     ((70, 20), 0x40C0C0, 3, "met3"),
     ((89, 44), 0xA06020, 5, "capm"),
     ((71, 20), 0x909090, 3, "met4"),
+    ((72, 20), 0xD0A040, 3, "met5"),
 ]
 
 if not os.path.isfile(gds):

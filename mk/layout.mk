@@ -34,10 +34,13 @@ $(LAYOUT_BUILD)/%.mag: layout/%.tcl layout/draw.tcl
 		{ tail -20 $(LAYOUT_BUILD)/$*.log; echo "layout: $*.tcl stopped early, see $(LAYOUT_BUILD)/$*.log" >&2; exit 1; }
 	@test -s $@ && test -s $(LAYOUT_BUILD)/$*.gds || { echo "layout: no $*.mag or $*.gds in $(LAYOUT_BUILD)" >&2; exit 1; }
 
-layout-png: doc/core_layout.png
+layout-png: doc/core_layout.png doc/macro_layout.png
 
 doc/core_layout.png: $(LAYOUT_BUILD)/core.mag layout/render.py
 	$(PYTHON_EXE) layout/render.py $@ 800
+
+doc/macro_layout.png: $(LAYOUT_BUILD)/fienrx.mag layout/render.py
+	$(PYTHON_EXE) layout/render.py $@ 900 fienrx
 
 # CHECKS
 
