@@ -9,7 +9,7 @@ set leaf(buffer_ref) {284.0 307.86}
 set leaf(bias)       {10.0 204.0}     ;# lower left corner
 set decapx 126.0                      ;# left edge of the decoupling rows
 set width 372.0
-set height 320.0
+set height 380.0
 
 # CHANNEL
 # Nets between the leaves run on metal4 tracks between the core and the blocks above it, and reach
@@ -380,7 +380,7 @@ foreach net {iref pd fast fast_n} {
     drop $net $x $by1
 }
 lassign [at bias vss] x y
-drop vss $x $by1 1.2 $current(xbias.xmh)
+drop vss $x $by1 2.0 $current(xbias.xmh)
 set sides {}
 foreach net {nb pb pbb vcore} {
     lassign [at bias $net] x y
@@ -389,7 +389,7 @@ foreach net {nb pb pbb vcore} {
 set k 0
 foreach entry [lsort -real -index 0 $sides] {
     lassign $entry y net x
-    set w [expr {$net eq "vcore" ? 1.2 : 0.4}]
+    set w [expr {$net eq "vcore" ? 2.0 : 0.4}]
     set xcolumn [expr {$bx2 + 2.0 + 2.0 * $k}]
     hwire metal3 $y $x $xcolumn $w
     drop $net $xcolumn $y $w [expr {$net eq "vcore" ? $current(xbias.xmh) : 100}]
@@ -398,13 +398,10 @@ foreach entry [lsort -real -index 0 $sides] {
 set pinbox(iref) [list 0.0 [expr {$track(iref) - 0.2}] 1.0 [expr {$track(iref) + 0.2}] metal4]
 lappend span(iref) 0.0
 
-# The header's current comes from the rail through several drops.
+# The header's current comes straight down from the rail.
 lassign [at bias vdd] x y
-foreach dx {0.2 0.5 0.8} {
-    set xv [expr {$bx1 + $dx * ($bx2 - $bx1)}]
-    vwire metal3 $xv $by2 [expr {$height - 3.0}] 1.2
-    rated via3 $xv [expr {$height - 3.0}] [expr {$current(xbias.xmh) / 2.0}] 3
-}
+vwire metal3 $x $y [expr {$height - 3.0}] 2.4
+rated via3 $x [expr {$height - 3.0}] $current(xbias.xmh) 3
 
 # TRACKS
 foreach {net y w} $tracks {
@@ -438,7 +435,7 @@ drc check
 drc catchup
 puts "DRC errors: [drc list count total]"
 foreach {why boxes} [drc listall why] { puts "DRC: $why ([llength $boxes]) [lrange $boxes 0 2]" }
-property FIXED_BBOX "0 0 [expr {round($width * 200)}] [expr {round($height * 200)}]"
+property FIXED_BBOX "0 0 [expr {round($width * 100)}] [expr {round($height * 100)}]"
 save fienrx
 writeall force
 gds write fienrx.gds
