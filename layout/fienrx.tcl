@@ -103,6 +103,14 @@ proc rated {type x y current {columns 4}} {
     return [cutarray $type $x $y $nx $ny]
 }
 
+# The same for a join of a branch that the op bench names, recorded for the density check.
+proc branch {name type x y device share {columns 4}} {
+    set box [rated $type $x $y [expr {$::current($device) * $share}] $columns]
+    lassign $box x1 y1 x2 y2
+    currentjoin $name $device $share $type [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    return $box
+}
+
 # A tap ring of width w around a rectangle, on diffusion, local interconnect and metal1. An n-tap
 # ring sits in its own n-well.
 proc ring {kind x1 y1 x2 y2 w} {
@@ -201,7 +209,9 @@ foreach entry $pins {
 }
 set decaptop [expr {$decapend + $half}]
 vwire metal3 $trunk(vss) 3.0 $decaptop 1.2
-stack $trunk(vss) 3.0 100
+foreach type {via1 via2} { rated $type $trunk(vss) 3.0 100 2 }
+branch vss.rail via3 $trunk(vss) 3.0 xbias.xmh $supplyshare 3
+currentjoin vss.trunk xbias.xmh $supplyshare metal3 [expr {$trunk(vss) - 0.65}] 8.0 [expr {$trunk(vss) + 0.65}] 12.0
 vwire metal3 $trunk(vdd) $cy1 $decaptop 1.2
 
 # SEQUENCER
@@ -274,22 +284,31 @@ foreach {net y w} $tracks {
 }
 
 # A drop runs on metal3 from y to its net's track at x and joins it with via3 cuts for the current.
-proc drop {net x y {width 0.4} {current 100}} {
+proc drop {net x y {width 0.4} {device ""} {share 1.0}} {
     vwire metal3 $x $y $::track($net) $width
-    rated via3 $x $::track($net) $current [expr {$width >= 1.2 ? 3 : 1}]
+    set columns [expr {$width >= 1.2 ? 3 : 1}]
+    if {$device eq ""} {
+        rated via3 $x $::track($net) 100 $columns
+    } else {
+        branch $net.drop.[q $x] via3 $x $::track($net) $device $share $columns
+        set middle [expr {($y + $::track($net)) / 2.0}]
+        set reach [expr {min(2.5, abs($y - $::track($net)) / 2.0 - 0.5)}]
+        currentjoin $net.drop.[q $x].strap $device $share metal3 [expr {$x - $width / 2.0 - 0.05}] \
+            [expr {$middle - $reach}] [expr {$x + $width / 2.0 + 0.05}] [expr {$middle + $reach}]
+    }
     lappend ::span($net) $x
 }
 
 # Core ports rise from the tops of the core's trunks, at its origin's height.
 set coretop [expr {$corey - 0.5}]
-foreach {net w load} {vss 1.2 2330 vcore 1.2 2330 pbb 0.4 100 pb 0.4 100 y 0.4 100 yr 0.4 100} {
+foreach {net w device} {vss 1.2 xbias.xmh vcore 1.2 xbias.xmh pbb 0.4 "" pb 0.4 "" y 0.4 "" yr 0.4 ""} {
     lassign [at core $net] x y
-    drop $net $x $coretop $w $load
+    drop $net $x $coretop $w $device
 }
 
 # Analog vss leaves the channel at the decoupling's vss trunk, which runs down to the rail.
 vwire metal4 $trunk(vss) $decaptop $track(vss) 1.6
-rated via3 $trunk(vss) $decaptop $current(xbias.xmh) 3
+branch vss.down via3 $trunk(vss) $decaptop xbias.xmh $supplyshare 3
 lappend span(vss) $trunk(vss)
 
 # The sequencer's columns end on their tracks.
@@ -310,7 +329,7 @@ foreach net {nb clamp clamp_n pd} {
     drop $net $x $bottom
 }
 lassign [at buffer vss] x y
-drop vss [expr {$bx + 5.0}] $bottom 1.2 $current(xbuffer.xm7)
+drop vss [expr {$bx + 5.0}] $bottom 1.2 xbuffer.xm7
 
 set k 0
 foreach {instance net} {buffer y buffer_ref yr} {
@@ -364,11 +383,11 @@ vwire metal4 $link [tcl::mathfunc::min {*}$holdspan] [tcl::mathfunc::max {*}$hol
 lassign [at buffer_ref vdd] x y
 foreach dx {8.0 25.0 42.0} {
     vwire metal3 [expr {$rx + $dx}] $y [expr {$height - 3.0}] 0.6
-    rated via3 [expr {$rx + $dx}] [expr {$height - 3.0}] $current(xbuffer.xm7) 2
+    rated via3 [expr {$rx + $dx}] [expr {$height - 3.0}] [expr {$current(xbuffer.xm7) / 3.0}] 2
 }
 set riserb [expr {$right + 3.5}]
 rect metal3 $right [expr {$by - 1.0}] [expr {$riserb + 0.5}] $by
-rated via3 $riserb [expr {$by - 0.5}] $current(xbuffer.xm7) 2
+branch vdd.buffer via3 $riserb [expr {$by - 0.5}] xbuffer.xm7 1.0 2
 vwire metal4 $riserb [expr {$by - 0.5}] [expr {$height - 3.0}] 0.6
 
 # BIAS
@@ -380,7 +399,7 @@ foreach net {iref pd fast fast_n} {
     drop $net $x $by1
 }
 lassign [at bias vss] x y
-drop vss $x $by1 2.0 $current(xbias.xmh)
+drop vss $x $by1 2.0 xbias.xmh
 set sides {}
 foreach net {nb pb pbb vcore} {
     lassign [at bias $net] x y
@@ -392,7 +411,7 @@ foreach entry [lsort -real -index 0 $sides] {
     set w [expr {$net eq "vcore" ? 2.0 : 0.4}]
     set xcolumn [expr {$bx2 + 2.0 + 2.0 * $k}]
     hwire metal3 $y $x $xcolumn $w
-    drop $net $xcolumn $y $w [expr {$net eq "vcore" ? $current(xbias.xmh) : 100}]
+    drop $net $xcolumn $y $w [expr {$net eq "vcore" ? "xbias.xmh" : ""}]
     incr k
 }
 set pinbox(iref) [list 0.0 [expr {$track(iref) - 0.2}] 1.0 [expr {$track(iref) + 0.2}] metal4]
@@ -401,7 +420,8 @@ lappend span(iref) 0.0
 # The header's current comes straight down from the rail.
 lassign [at bias vdd] x y
 vwire metal3 $x $y [expr {$height - 3.0}] 2.4
-rated via3 $x [expr {$height - 3.0}] $current(xbias.xmh) 3
+branch vdd.bias via3 $x [expr {$height - 3.0}] xbias.xmh 1.0 3
+currentjoin vdd.bias.strap xbias.xmh 1.0 metal3 [expr {$x - 1.25}] [expr {$by2 + 0.5}] [expr {$x + 1.25}] [expr {$height - $railw - 0.5}]
 
 # TRACKS
 foreach {net y w} $tracks {
@@ -434,6 +454,7 @@ drc style drc(full)
 drc check
 drc catchup
 puts "DRC errors: [drc list count total]"
+writejoins fienrx
 foreach {why boxes} [drc listall why] { puts "DRC: $why ([llength $boxes]) [lrange $boxes 0 2]" }
 property FIXED_BBOX "0 0 [expr {round($width * 100)}] [expr {round($height * 100)}]"
 save fienrx
