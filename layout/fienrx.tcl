@@ -323,7 +323,7 @@ foreach net $columns {
 # drop straight into the channel, the upper one's cross the gap between them on metal4 and drop
 # down the left side, beside the two inputs.
 lassign $leaf(buffer) bx by
-set bottom [expr {$by - 44.93}]
+lassign $bbox(buffer) left bottom right
 foreach net {nb clamp clamp_n pd} {
     lassign [at buffer $net] x y
     drop $net $x $bottom
@@ -341,7 +341,7 @@ foreach {instance net} {buffer y buffer_ref yr} {
 }
 
 lassign $leaf(buffer_ref) rx ry
-set gap [expr {$ry - 44.93}]
+set gap [lindex $bbox(buffer_ref) 1]
 set k 0
 foreach {net pinnet} {nb nb pd pd vss vss} {
     lassign [at buffer_ref $pinnet] x y
@@ -359,12 +359,11 @@ foreach {net pinnet} {nb nb pd pd vss vss} {
 # The reference follower's clamp is tied open: clamp to its vss, clamp_n down to the lower
 # follower's vdd edge.
 lassign [at buffer_ref clamp] x y
-hwire metal3 $y [expr {$rx + 40.0}] $x 0.5
+hwire metal3 $y [expr {$rx + [lindex [dict get $ports(sf_buffer) vss] 2] - 0.3}] $x 0.5
 lassign [at buffer_ref clamp_n] x y
 vwire metal3 $x $y [expr {$by - 0.5}] 0.3
 
 # Right edge: out and ref to the macro's edge, the hold link on metal4.
-set right [expr {$bx + 50.7}]
 foreach {instance net} {buffer out buffer_ref out} {
     lassign [at $instance $net] x y
     hwire metal3 $y $x $width 0.5
