@@ -10,7 +10,7 @@ import sys
 import tomllib
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-PROJECT_ROWS = ("headroom", "supply_gain_10m", "supply_gain_100m")
+PROJECT_ROWS = ("headroom", "supply_gain_10m", "supply_gain_100m", "stability_rgc_replica", "stability_feedback_replica")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
