@@ -12,9 +12,9 @@ module logic_tb;
   localparam real BAND         = 5.0e-3;     // V
   localparam real READY_LIMIT  = 200.0;      // ns from pd falling
   localparam int  SYNC_CYCLES  = 2;
-  localparam int  FAST_CYCLES  = 12;
-  localparam int  CLAMP_CYCLES = 15;
-  localparam int  READY_CYCLES = 17;
+  localparam int  FAST_CYCLES  = 11;
+  localparam int  CLAMP_CYCLES = 13;
+  localparam int  READY_CYCLES = 15;
   localparam int  FAST_EDGE    = SYNC_CYCLES + 1;  // registered from the synchroniser output
   localparam int  OPEN_EDGE    = SYNC_CYCLES + CLAMP_CYCLES;
   localparam int  READY_EDGE   = SYNC_CYCLES + READY_CYCLES;

@@ -7,6 +7,24 @@ XMI1 pd_n pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XMI2 pd_n pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMH vcore pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=400 l=0.15 nf=40 ad=58 as=60.9 pd=400 ps=425.8 ; hvt, since the standard device leaks 7.8 uA at ff_hot; 28 mV drop at 2.2 mA at ss_cold
 
+* BYPASS CONTROL
+* The filters are bypassed from pd until fast falls, so the lines charge from the release and not only from
+* the first fast cycle. started is cleared by pd and set by fast; bypass = fast_n nand started.
+XML1 stack1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML2 started started_n stack1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML3 started pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XML4 started started_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XML5 stack2 fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML6 started_n started stack2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML7 started_n fast vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XML8 started_n started vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XML9 bypass fast_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML10 bypass started vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML11 bypass fast_n stack3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML12 stack3 started vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML13 bypass_n bypass vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML14 bypass_n bypass vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * REFERENCE DIODE
 XMS1 iref pd_n ndio vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        ; opened in power-down, so the reference source collapses
 XMS2 iref pd ndio vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8 ps=17.16       ; the PMOS half carries it at ss_cold, where the NMOS barely turns on
@@ -15,33 +33,35 @@ XMD ndio ndio vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=
 * NB FILTER
 XRN ndio nb vss sky130_fd_pr__res_high_po_0p35 l=3.97                                          ; 5 kOhm and 1 pF, 5 ns: removes line noise above 30 MHz and still settles within the wake-up
 XCN nb vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XMBN ndio fast nb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=12.9 ps=25.8 ; bypass while fast; lvt, since nb leaves a standard device barely on at ss_cold
-XMBND nb fast_n nb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58        ; half-size dummy takes back the bypass's channel charge
+XMBN ndio bypass nb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=12.9 ps=25.8 ; lvt, since nb leaves a standard device barely on at ss_cold
+XMBND nb bypass_n nb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58     ; half-size dummies take back the bypass's channel charge on both sides
+XMBNE ndio bypass_n ndio vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * PB MASTER
-XMN1 pbm nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=32 ps=41.22     ; 80 uA, so pb slews in the fast-start window
-XMP1 pbm pbm sbm vcore sky130_fd_pr__pfet_01v8_lvt w=72 l=0.75 nf=18 ad=10.44 as=11.02 pd=108 ps=112 ; half the bleed, at half its current
-XRB vcore sbm vss sky130_fd_pr__res_high_po_0p69 l=0.51                                       ; one bleed unit
+XMN1 pbm nb vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=32 ad=9.28 as=9.86 pd=64 ps=73.22     ; 160 uA, so pb slews and settles early in the wake-up
+XMP1 pbm pbm sbm vcore sky130_fd_pr__pfet_01v8_lvt w=144 l=0.75 nf=36 ad=20.88 as=21.46 pd=216 ps=220 ; a copy of the bleed at its current
+XRBA vcore sbm vss sky130_fd_pr__res_high_po_0p69 l=0.51
+XRBB vcore sbm vss sky130_fd_pr__res_high_po_0p69 l=0.51
 
 * PB FILTER
-* The bypass is a transmission gate of lvt devices, because pb sits near mid-supply at ss_cold, where a
-* single device with its body on a rail barely conducts. Settling of the 50 ns filter after fast ends
-* would otherwise move the bleed, and with it y, late in the wake-up.
+* The bypass is a small transmission gate of 0.15 um devices. Its channel charge at turn-off moves pb by
+* under 0.5 mV, which would decay only with the filter and move the bleed, and with it y, late in the
+* wake-up; a wider lvt gate left 2 to 4 mV.
 XRP pbm pb vss sky130_fd_pr__res_high_po_0p35 l=24                                           ; 25 kOhm and 2 pF to vcore: pb tracks vcore across the band, so the bleed adds no supply ripple at x
-XCP pb vcore sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XMBP pbm fast_n pb pbm sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8 ; body on pbm, which takes its gate-to-well charge at turn-off
-XMBPD pb fast pb pbm sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; half-size dummies take back each device's channel charge
-XMBPN pbm fast pb vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
-XMBPND pb fast_n pb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCPA pb vcore sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6                                      ; two plates, since the kit's largest is 30 um
+XCPB pb vcore sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
+XMBP pbm bypass_n pb pbm sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMBPN pbm bypass pb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * PBB MASTER
-XMN2 pbbm nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=32 ps=41.22
-XMP2 pbbm pbbm vcore vcore sky130_fd_pr__pfet_01v8_lvt w=45 l=0.5 nf=18 ad=6.525 as=7.105 pd=81 ps=85 ; a quarter of the booster load, 80 uA
+XMN2 pbbm nb vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=32 ad=9.28 as=9.86 pd=64 ps=73.22
+XMP2 pbbm pbbm vcore vcore sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 nf=36 ad=13.05 as=13.63 pd=162 ps=166 ; half the booster load, 160 uA
 
 * PBB FILTER
 XRQ pbbm pbb vss sky130_fd_pr__res_high_po_0p35 l=3.97
 XCQ pbb vcore sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XMBQ pbbm fast_n pbb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBQ pbbm bypass_n pbb pbbm sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMBQN pbbm bypass pbb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * POWER-DOWN CLAMPS
 * The PMOS lines are tied to vcore, not vdd: pulled above the floating vcore well they would forward-bias

@@ -9,9 +9,9 @@ module sequencer (
   output logic ready
 );
 
-  localparam int FAST_CYCLES  = 12;
-  localparam int CLAMP_CYCLES = 15;
-  localparam int READY_CYCLES = 17;  // two cycles after the clamp opens, for the followers' last mV at ss_cold
+  localparam int FAST_CYCLES  = 11;
+  localparam int CLAMP_CYCLES = 13;
+  localparam int READY_CYCLES = 15;  // two cycles after the clamp opens, for the followers' last mV at ss_cold
 
   logic [1:0] sync;
   logic [4:0] count;       // cycles since the synchroniser released

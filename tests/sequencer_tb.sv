@@ -5,9 +5,9 @@ module sequencer_tb;
   localparam real PERIOD       = 10.0;
   localparam int  SYNC_CYCLES  = 2;
   localparam int  FAST_FIRST   = SYNC_CYCLES + 1;  // registered from the synchroniser output
-  localparam int  FAST_CYCLES  = 12;
-  localparam int  CLAMP_CYCLES = 15;
-  localparam int  READY_CYCLES = 17;
+  localparam int  FAST_CYCLES  = 11;
+  localparam int  CLAMP_CYCLES = 13;
+  localparam int  READY_CYCLES = 15;
   localparam int  OPEN_FIRST   = SYNC_CYCLES + CLAMP_CYCLES;
   localparam int  WAKE_CYCLES  = SYNC_CYCLES + READY_CYCLES;
   localparam real READY_LIMIT  = 190.0;  // ns from pd falling; 200 less a cycle for a metastable first flop
