@@ -28,7 +28,7 @@ XMG7 bypass fast_n stack2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 XMG8 stack2 hold_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * REFERENCE DIODE
-XMS1 iref pd_n ndio vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16        ; opened in power-down, so the reference source collapses
+XMS1 iref pd_n ndio vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        ; opened in power-down, so the reference source collapses
 XMS2 iref pd ndio vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74       ; the PMOS half carries it at ss_cold, where the NMOS barely turns on
 XMD ndio ndio vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=8 ps=13.74               ; nb master, 20 uA
 

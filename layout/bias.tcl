@@ -8,7 +8,7 @@ set size(XMN1)  {w 2   l 0.5  nf 32}
 set size(XMN2)  {w 2   l 0.5  nf 32}
 set size(XMD)   {w 2   l 0.5  nf 4}
 set size(XMT2)  {w 2   l 0.5  nf 1}
-set size(XMS1)  {w 2   l 0.15 nf 2}
+set size(XMS1)  {w 4   l 0.15 nf 1}
 set size(XMS2)  {w 2   l 0.35 nf 4}
 set size(XMBN)  {w 2.5 l 0.15 nf 4}
 set size(XMBPN) {w 2.5 l 0.15 nf 2}
@@ -38,7 +38,7 @@ set size(XCT)   {w 12   l 12}
 
 # Order of the vertical trunks, left to right. The first four leave on the bottom edge, nb, pb and
 # pbb on the right edge; supplies are wider.
-set trunks {iref pd fast fast_n pd_n hold hold_n bypass bypass_n stack1 stack2 ndio sbm pbm pbbm nb pb pbb vdd vcore vss}
+set trunks {vdd iref pd fast fast_n pd_n hold hold_n bypass bypass_n stack1 stack2 ndio sbm pbm pbbm nb pb pbb vcore vss}
 set ports {iref pd fast fast_n nb pb pbb vcore vdd vss}
 
 source draw.tcl
