@@ -15,7 +15,7 @@ XMH vcore pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=400 l=0.15 nf=80 ad=58 as=59.
 * current, which covers the 20 to 30 ns before fast rises; bypass = fast or hold.
 XMT1 hold pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2 hold nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58                ; 5 uA
-XCT hold vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12                                              ; 0.3 pF, 55 ns from the moment nb is up
+XCT hold vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12                                              ; 0.3 pF: hold falls 40 (ff_hot) to 97 ns (ss_cold) after the release, inside fast
 XMT3 hold_n hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT4 hold_n hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMG1 stack1 fast vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
