@@ -24,7 +24,7 @@ Xreference iref vdd vref reference
 Xdetector in junction vdd detector
 Ij vdd junction dc {iph}
 Xbias iref pd fast fast_n nb pb pbb vcore vdd 0 bias
-Xbuffer y out nb clamp clamp_n out pd vdd 0 sf_buffer
+Xbuffer y out nb clamp clamp_n out out_follower pd vdd 0 sf_buffer
 Xla out vdd la_input
 
 * SPLIT LOOPS

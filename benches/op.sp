@@ -25,8 +25,8 @@ Ij vdd junction dc {iph}
 Xrgc in in x pbb vcore 0 rgc
 Xtia x x y pb vcore 0 tia_stage
 Xreplica yr pb pbb vcore 0 replica
-Xbuffer y out nb clamp clamp_n ref pd vdd 0 sf_buffer
-Xbuffer_ref yr ref nb 0 vdd ref pd vdd 0 sf_buffer
+Xbuffer y out nb clamp clamp_n ref_follower out_follower pd vdd 0 sf_buffer
+Xbuffer_ref yr ref nb 0 vdd ref_follower ref_follower pd vdd 0 sf_buffer
 Xbias iref pd fast fast_n nb pb pbb vcore vdd 0 bias
 Xla out vdd la_input
 Xla_ref ref vdd la_input

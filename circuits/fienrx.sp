@@ -2,8 +2,8 @@
 
 .subckt fienrx_analog in out ref iref pd fast fast_n clamp clamp_n vdd vss
 Xcore in y yr pb pbb vcore vss core
-Xbuffer y out nb clamp clamp_n ref pd vdd vss sf_buffer
-Xbuffer_ref yr ref nb vss vdd ref pd vdd vss sf_buffer
+Xbuffer y out nb clamp clamp_n ref_follower out_follower pd vdd vss sf_buffer
+Xbuffer_ref yr ref nb vss vdd ref_follower ref_follower pd vdd vss sf_buffer
 Xbias iref pd fast fast_n nb pb pbb vcore vdd vss bias
 .ends fienrx_analog
 
