@@ -4,7 +4,7 @@
 
 * FOLLOWER
 XM7 vdd in follower follower sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=80 ps=95.22 ; lvt in an isolated p-well, body on its source: the least V_GS, so a one at ss_cold still leaves the sink in saturation
-XM8 follower nb vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=120 ad=34.8 as=35.38 pd=240 ps=279.58 ; 30 times the nb master, 600 uA, for 3 GHz into the LA input at ss_hot
+XM8 follower nb vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.35 nf=120 ad=34.8 as=35.38 pd=240 ps=279.58 ; 670 uA at tt for 3 GHz into the LA input at ss_hot; L = 0.35 gives more uA/um than the master at L = 0.5, so nb carries less gate, which it must settle at wake-up
 
 * OUTPUT SWITCH
 * While the clamp is on, out is cut from its follower and tied to hold, which the top joins to the

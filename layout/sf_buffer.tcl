@@ -2,7 +2,7 @@
 # Generator widths are per finger. The sink is six rows of 20 fingers under the follower;
 # each switch is two single-finger units, so that every unit keeps its own gate.
 set size(M7)   {w 5   l 0.15 nf 16}
-set size(M8)   {w 2   l 0.5  nf 20}
+set size(M8)   {w 2   l 0.35 nf 20}
 set size(SW)   {w 4   l 0.15 nf 1}
 set size(M15)  {w 1   l 0.15 nf 1}
 set sinktags {M8A M8B M8C M8D M8E M8F}
@@ -138,6 +138,7 @@ foreach tag $sinktags {
         via via1 $gate $yg
         lappend leftpins [list nb [expr {$gate + 0.16}] $yg 0.34 metal2]
     }
+    rect metal2 [expr {$x8 + [rowwidth $tag] / 2.0 - 1.0}] [expr {$y + 0.3}] [expr {$followerx + 0.25}] [expr {$y + 0.7}]
     via2pair $followerx [expr {$y + 0.5}]
     lappend sinkrows [list $x8 $y]
     set y [expr {$y - $h - 0.6}]
@@ -168,11 +169,13 @@ set sinkbottom [expr {$y - $h - 0.6}]
 rect metal3 [expr {$followerx - 0.25}] $followerbottom [expr {$followerx + 0.25}] [expr {$track(follower) + 0.45}]
 via2pair $followerx $track(follower)
 
-# The switches' guard ring reaches the sink's sources through a short vertical.
+# The switches' guard ring reaches the top sink row's sources through a short vertical.
 set vssx [expr {$switchleft + 1.2}]
-rect metal3 [expr {$vssx - 0.25}] [expr {[lindex $sinkrows 0 1] - 0.95}] [expr {$vssx + 0.25}] [expr {$track(vss) + 0.45}]
+set ys [expr {[lindex $sinkrows 0 1] - 0.5}]
+rect metal2 [expr {$sinkright - 0.5}] [expr {$ys - 0.2}] [expr {$vssx + 0.25}] [expr {$ys + 0.2}]
+rect metal3 [expr {$vssx - 0.25}] [expr {$ys - 0.45}] [expr {$vssx + 0.25}] [expr {$track(vss) + 0.45}]
 via via2 $vssx $track(vss)
-via via2 $vssx [expr {[lindex $sinkrows 0 1] - 0.5}]
+via via2 $vssx $ys
 
 # GATE LOGIC
 # Rows are right-aligned beside the sink, clear of the deep n-well by the n-well spacing. Their
