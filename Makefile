@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all check test signoff characterise clean
 
-all: sequencer layout loop-wiring macro
+all: sequencer layout loop-wiring op-blocks macro
 
 include mk/sequencer.mk
 include mk/crossings.mk

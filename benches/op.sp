@@ -4,12 +4,14 @@ Fienrx operating point and headroom
 .include ../circuits/rgc.sp
 .include ../circuits/tia_stage.sp
 .include ../circuits/replica.sp
+.include ../build/op/named_blocks.sp
 .include detector.sp
 .include la_input.sp
 .include reference.sp
 
-* The extracted core renumbers its devices, so this deck builds the chain from the schematic blocks of
-* the core to reach each device by name. Extraction adds only capacitance, so the operating point is
+* Extraction renumbers devices, so this deck builds the chain from the schematic blocks of the core, and
+* from copies of the follower and bias schematics that make writes under other names, to reach each
+* device by name. Extraction adds only capacitance, so the operating point is
 * the same.
 .param cj=400f
 .param iph=0
@@ -25,9 +27,9 @@ Ij vdd junction dc {iph}
 Xrgc in in x pbb vcore 0 rgc
 Xtia x x y pb vcore 0 tia_stage
 Xreplica inr inr xr xr yr pb pbb vcore 0 replica
-Xbuffer y out nb clamp clamp_n ref_follower out_follower pd vdd 0 sf_buffer
-Xbuffer_ref yr ref nb 0 vdd ref_follower ref_follower pd vdd 0 sf_buffer
-Xbias iref pd fast fast_n nb pb pbb vcore vdd 0 bias
+Xbuffer y out nb clamp clamp_n ref_follower out_follower pd vdd 0 sf_buffer_named
+Xbuffer_ref yr ref nb 0 vdd ref_follower ref_follower pd vdd 0 sf_buffer_named
+Xbias iref pd fast fast_n nb pb pbb vcore vdd 0 bias_named
 Xla out vdd la_input
 Xla_ref ref vdd la_input
 

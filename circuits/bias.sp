@@ -1,8 +1,6 @@
 * Bias lines with power-down header and fast start
 
-* The devices sit in bias_lines, which the op bench instantiates to reach them by name while every other
-* bench takes the drawn cell.
-.subckt bias_lines iref pd fast fast_n nb pb pbb vcore vdd vss
+.subckt bias iref pd fast fast_n nb pb pbb vcore vdd vss
 
 * POWER-DOWN LOGIC
 XMI1 pd_n pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -73,8 +71,4 @@ XMPD2 nb pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XMPU1 pb pd_n vcore vcore sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPU2 pbb pd_n vcore vcore sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-.ends bias_lines
-
-.subckt bias iref pd fast fast_n nb pb pbb vcore vdd vss
-Xlines iref pd fast fast_n nb pb pbb vcore vdd vss bias_lines
 .ends bias

@@ -275,7 +275,8 @@ proc capacitor {tag top bottom cx ytop} {
 # measures its strap's width along the box's longer side, in the GDS.
 set joins {}
 proc currentjoin {name device share layer x1 y1 x2 y2} {
-    lappend ::joins [list $name $device $share $layer [q $x1] [q $y1] [q $x2] [q $y2]]
+    lappend ::joins [list $name $device $share $layer [q [expr {min($x1, $x2)}]] [q [expr {min($y1, $y2)}]] \
+        [q [expr {max($x1, $x2)}]] [q [expr {max($y1, $y2)}]]]
 }
 proc writejoins {cell} {
     set file [open $cell.joins w]

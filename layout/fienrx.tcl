@@ -29,9 +29,9 @@ set decaprows 10
 
 # BRANCH CURRENTS
 # uA at ff_hot from the op bench. vdd and analog vss carry the header's current, both followers'
-# and the sequencer's, which the header's share of 1.3 covers.
-array set current {xrgc.xm1 166.5 xbias.xmh 2329.9 xbuffer.xm7 305.9 xbias.xmn1 85.9 xbias.xmn2 86.8}
-set supplyshare 1.3
+# and the sequencer's, which the header's share of 1.65 covers.
+array set current {xrgc.xm1 166.3 xbias.xmh 2478.3 xbuffer.xm7 723.1 xbias.xmn1 171.2 xbias.xmn2 173.1}
+set supplyshare 1.65
 
 # SEQUENCER
 set sequencergds ../flow/results/sky130hd/sequencer/base/6_final.gds

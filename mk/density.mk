@@ -1,7 +1,7 @@
 # CURRENT DENSITY
 
 DENSITY_BUILD := build/density
-DRAWN_CELLS := core
+DRAWN_CELLS := core sf_buffer bias fienrx
 DENSITY_OP_LOG := build/signoff/fienrx.sim.op/spec/op/ff_hot/run.log
 
 .PHONY: check-density check-density-run

@@ -6,7 +6,7 @@ LAYOUT_BUILD := build/layout
 LAYOUT_MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TIE_CUT := build/dnw_tie_cut
 
-.PHONY: layout layout-png check-layout loop-wiring
+.PHONY: layout layout-png check-layout loop-wiring op-blocks
 
 layout: $(LAYOUT_BUILD)/core.mag
 
@@ -24,6 +24,15 @@ build/loop/wire_caps.sp: build/extracted/core.spice scripts/node_caps.py
 		--node inr=inr --node xr=xr --node xreplica_yraw=xreplica.yraw --node xreplica_g1r=xreplica.g1r \
 		--node xreplica_sbr=xreplica.sbr -o $@ \
 		--ratio inr=in --ratio xr=x --ratio xreplica_yraw=y --ratio xreplica_g1r=xrgc_g1
+
+# The op bench reaches the follower's and the bias block's devices by name, which their extraction
+# renumbers, so it takes their schematics under other names.
+op-blocks: build/op/named_blocks.sp
+
+build/op/named_blocks.sp: circuits/sf_buffer.sp circuits/bias.sp
+	@mkdir -p $(@D)
+	{ echo "* Schematic follower and bias block under other names, written by make for benches/op.sp"; \
+	  sed -E 's/^\.subckt (sf_buffer|bias) /.subckt \1_named /I; s/^\.ends (sf_buffer|bias)$$/.ends \1_named/I' $^; } > $@
 
 # Magic exits 0 after a Tcl error, so the DRC line that each script prints before saving is
 # required as well as the files.
