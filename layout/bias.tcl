@@ -158,14 +158,19 @@ foreach net $trunks {
 set trunksright $x
 
 # CAPACITOR COLUMN
-# Bottom plates on vcore leave on metal4 over each capacitor; those on vss join a metal3 sheet that
-# runs down to the vss rail.
+# Bottom plates on vcore leave on metal4 over each capacitor, as draw.tcl's own plates do; those of the
+# nb and hold capacitors join a metal3 sheet on the vss trunk.
 set capleft [expr {$trunksright + 2.0}]
 set capmid [expr {$capleft + 12.0}]
 set ytop [expr {$yp1 - 7.0}]
-foreach {tag net plate} {XCPA pb vcore XCPB pb vcore XCQ pbb vcore XCN nb vss XCT hold vss} {
-    if {$plate eq "vss" && ![info exists sheet]} { set sheet [expr {$ytop + 1.0}] }
-    set ybottom [capacitor $tag $net $plate $capmid $ytop]
+foreach {tag net plate} {XCPA pb vcore XCPB pb vcore XCQ pbb vcore XCN nb sheet XCT hold sheet} {
+    if {$plate eq "sheet" && ![info exists sheet]} { set sheet [expr {$ytop + 1.0}] }
+    set ybottom [capacitor $tag $net vss $capmid $ytop]
+    if {$plate ne "sheet"} {
+        set x [expr {$capmid + [dict get $size($tag) w] / 2.0 + 1.4}]
+        rect metal4 [expr {$x - 0.16}] [expr {$ytop - 1.2}] [expr {$x + 0.16}] [expr {$ytop + 2.0}]
+        pin $plate [expr {$x + 0.16}] [expr {$ytop + 1.5}] 1.0 metal4
+    }
     set ytop [expr {$ybottom - 3.0}]
 }
 set right [expr {$capmid + 11.3 + 3.0}]
