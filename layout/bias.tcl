@@ -72,7 +72,7 @@ set rail 1.6
 set y [expr {$top - $rail - 1.5}]
 
 # HEADER
-# Source and drain leave on 1.2 um straps with a cut on each of the 81 and 80 columns; the source
+# Source and drain leave on 1.2 um straps with a cut on each of the 41 and 40 columns; the source
 # strap rises to the vdd rail through a metal3 plate, and the drain strap runs on to the vcore pin.
 set hdr [stack XMH sky130_fd_pr__pfet_01v8_hvt M {
     {vdd 1.2 M S 1.2} {vdd 1.2 M ring 1.2} {vcore -1.2 M D 1.2}
