@@ -359,18 +359,21 @@ foreach net $ports {
 # CURRENT JOINS
 # The follower's branch from the vdd rail to the vss rail, at the op bench's current of M7 (M8
 # carries the same). The drain strap carries half each side of its feed, each sink row a sixth.
+proc branchjoin {name device share layer x1 y1 x2 y2} {
+    currentjoin $name $device $share $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+}
 set d7 [expr {$x7 - $half7 + $guard}]
 set d7end [expr {$x7 + $half7 - $guard}]
 set vy $track(vdd)
 set fy $track(follower)
 set rows [llength $sinkrows]
-currentjoin m7_drain_trunk xbuffer.xm7 1.0 metal3 [expr {$drainx - 0.6}] [expr {$vy + 0.6}] [expr {$drainx + 0.6}] [expr {$dnwtop + 0.5}]
-currentjoin m7_drain_trunk_cuts xbuffer.xm7 1.0 via2 [expr {$drainx - 0.3}] [expr {$vy - 0.5}] [expr {$drainx + 0.3}] [expr {$vy + 0.5}]
-currentjoin m7_drain_strap xbuffer.xm7 0.5 metal2 [expr {$drainx + 0.3}] [expr {$vy - 0.35}] [expr {$drainx + 1.3}] [expr {$vy + 0.35}]
-currentjoin m7_drain_cuts xbuffer.xm7 1.0 via1 $d7 [expr {$vy - 0.3}] $d7end [expr {$vy + 0.3}]
-currentjoin m7_source_cuts xbuffer.xm7 1.0 via1 [expr {$m7left - 0.3}] [expr {$fy - 0.3}] [expr {$x7 + $half7 + 0.3}] [expr {$fy + 0.3}]
-currentjoin m7_source_strap xbuffer.xm7 1.0 metal2 [expr {$x7 + $half7 + 0.3}] [expr {$fy - 0.35}] [expr {$followerx - 0.35}] [expr {$fy + 0.35}]
-currentjoin m7_source_trunk_cuts xbuffer.xm7 1.0 via2 [expr {$followerx - 0.3}] [expr {$fy - 0.5}] [expr {$followerx + 0.3}] [expr {$fy + 0.5}]
+branchjoin m7_drain_trunk xbuffer.xm7 1.0 metal3 [expr {$drainx - 0.6}] [expr {$vy + 0.6}] [expr {$drainx + 0.6}] [expr {$dnwtop + 0.5}]
+branchjoin m7_drain_trunk_cuts xbuffer.xm7 1.0 via2 [expr {$drainx - 0.3}] [expr {$vy - 0.5}] [expr {$drainx + 0.3}] [expr {$vy + 0.5}]
+branchjoin m7_drain_strap xbuffer.xm7 0.5 metal2 [expr {$drainx + 0.3}] [expr {$vy - 0.35}] [expr {$drainx + 1.3}] [expr {$vy + 0.35}]
+branchjoin m7_drain_cuts xbuffer.xm7 1.0 via1 $d7 [expr {$vy - 0.3}] $d7end [expr {$vy + 0.3}]
+branchjoin m7_source_cuts xbuffer.xm7 1.0 via1 [expr {$m7left - 0.3}] [expr {$fy - 0.3}] [expr {$x7 + $half7 + 0.3}] [expr {$fy + 0.3}]
+branchjoin m7_source_strap xbuffer.xm7 1.0 metal2 [expr {$x7 + $half7 + 0.3}] [expr {$fy - 0.35}] [expr {$followerx - 0.35}] [expr {$fy + 0.35}]
+branchjoin m7_source_trunk_cuts xbuffer.xm7 1.0 via2 [expr {$followerx - 0.3}] [expr {$fy - 0.5}] [expr {$followerx + 0.3}] [expr {$fy + 0.5}]
 set share 1.0
 set index 0
 set x1 $dnwleft
@@ -378,20 +381,20 @@ set x2 $sinkright
 foreach row $sinkrows {
     lassign $row x8 y8
     set ytop [expr {$index == 0 ? $fy - 0.5 : [lindex $sinkrows [expr {$index - 1}] 1] + 0.05}]
-    currentjoin follower_trunk_$index xbuffer.xm7 $share metal3 [expr {$followerx - 0.6}] [expr {$y8 + 1.0}] [expr {$followerx + 0.6}] [expr {$ytop - 0.5}]
+    branchjoin follower_trunk_$index xbuffer.xm7 $share metal3 [expr {$followerx - 0.6}] [expr {$y8 + 1.0}] [expr {$followerx + 0.6}] [expr {$ytop - 0.5}]
     set share [expr {$share - 1.0 / $rows}]
     set part [expr {1.0 / $rows}]
     set yd [expr {$y8 + 0.5}]
     set ys [expr {$y8 - 0.5}]
-    currentjoin m8${index}_drain_trunk_cuts xbuffer.xm8 $part via2 [expr {$followerx - 0.3}] [expr {$yd - 0.5}] [expr {$followerx + 0.3}] [expr {$yd + 0.5}]
-    currentjoin m8${index}_drain_strap xbuffer.xm8 $part metal2 [expr {$followerx - 1.5}] [expr {$yd - 0.25}] [expr {$followerx - 0.3}] [expr {$yd + 0.25}]
-    currentjoin m8${index}_drain_cuts xbuffer.xm8 $part via1 [expr {$x1 + 0.3}] [expr {$yd - 0.3}] [expr {$x2 - 0.3}] [expr {$yd + 0.3}]
-    currentjoin m8${index}_source_cuts xbuffer.xm8 $part via1 [expr {$x1 + 0.3}] [expr {$ys - 0.3}] [expr {$x2 - 0.3}] [expr {$ys + 0.3}]
-    currentjoin m8${index}_source_strap xbuffer.xm8 $part metal2 [expr {$leftx(vss) + 0.3}] [expr {$ys - 0.25}] [expr {$x1 + 0.3}] [expr {$ys + 0.25}]
-    currentjoin m8${index}_source_trunk_cuts xbuffer.xm8 $part via2 [expr {$leftx(vss) - 0.3}] [expr {$ys - 0.5}] [expr {$leftx(vss) + 0.3}] [expr {$ys + 0.5}]
+    branchjoin m8${index}_drain_trunk_cuts xbuffer.xm8 $part via2 [expr {$followerx - 0.3}] [expr {$yd - 0.5}] [expr {$followerx + 0.3}] [expr {$yd + 0.5}]
+    branchjoin m8${index}_drain_strap xbuffer.xm8 $part metal2 [expr {$followerx - 1.5}] [expr {$yd - 0.25}] [expr {$followerx - 0.3}] [expr {$yd + 0.25}]
+    branchjoin m8${index}_drain_cuts xbuffer.xm8 $part via1 [expr {$x1 + 0.3}] [expr {$yd - 0.3}] [expr {$x2 - 0.3}] [expr {$yd + 0.3}]
+    branchjoin m8${index}_source_cuts xbuffer.xm8 $part via1 [expr {$x1 + 0.3}] [expr {$ys - 0.3}] [expr {$x2 - 0.3}] [expr {$ys + 0.3}]
+    branchjoin m8${index}_source_strap xbuffer.xm8 $part metal2 [expr {$leftx(vss) + 0.3}] [expr {$ys - 0.25}] [expr {$x1 + 0.3}] [expr {$ys + 0.25}]
+    branchjoin m8${index}_source_trunk_cuts xbuffer.xm8 $part via2 [expr {$leftx(vss) - 0.3}] [expr {$ys - 0.5}] [expr {$leftx(vss) + 0.3}] [expr {$ys + 0.5}]
     incr index
 }
-currentjoin sink_vss_trunk xbuffer.xm8 1.0 metal3 [expr {$leftx(vss) - 0.5}] [expr {[lindex $sinkrows end 1] - 1.1}] [expr {$leftx(vss) + 0.5}] [expr {$bottom + 0.1}]
+branchjoin sink_vss_trunk xbuffer.xm8 1.0 metal3 [expr {$leftx(vss) - 0.5}] [expr {[lindex $sinkrows end 1] - 1.1}] [expr {$leftx(vss) + 0.5}] [expr {$bottom + 0.1}]
 writejoins sf_buffer
 
 # CHECK AND WRITE
