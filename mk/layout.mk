@@ -8,7 +8,7 @@ TIE_CUT := build/dnw_tie_cut
 
 .PHONY: layout layout-png check-layout loop-wiring op-blocks
 
-layout: $(LAYOUT_BUILD)/core.mag
+layout: $(LAYOUT_BUILD)/core.mag $(LAYOUT_BUILD)/sf_buffer.mag $(LAYOUT_BUILD)/bias.mag
 
 # The loop bench breaks the main's and the replica's loops in the schematic blocks, so it takes
 # the drawn core's wiring on the loop nodes from the extraction as grounded capacitors. The rule
@@ -55,7 +55,7 @@ doc/macro_layout.png: $(LAYOUT_BUILD)/fienrx.mag layout/render.py
 
 # The deep n-well check runs on a fresh extraction, then on a copy of the layout whose tie is
 # cut, which it must refuse.
-check-layout: $(LAYOUT_BUILD)/core.mag
+check-layout: $(LAYOUT_BUILD)/core.mag $(LAYOUT_BUILD)/sf_buffer.mag $(LAYOUT_BUILD)/bias.mag
 	python3 scripts/check_dnw_tie.py --layout $(LAYOUT_BUILD)/core.mag --work $(LAYOUT_BUILD)/dnw_check
 	rm -rf $(TIE_CUT) && mkdir -p $(TIE_CUT)/layout && cp layout/core.tcl layout/draw.tcl $(TIE_CUT)/layout/
 	patch -s -p1 -d $(TIE_CUT) < tests/cases/dnw_tie_cut.patch
