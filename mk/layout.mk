@@ -53,16 +53,26 @@ doc/macro_layout.png: $(LAYOUT_BUILD)/fienrx.mag layout/render.py
 
 # CHECKS
 
-# The deep n-well check runs on a fresh extraction, then on a copy of the layout whose tie is
-# cut, which it must refuse.
-check-layout: $(LAYOUT_BUILD)/core.mag $(LAYOUT_BUILD)/sf_buffer.mag $(LAYOUT_BUILD)/bias.mag
-	python3 scripts/check_dnw_tie.py --layout $(LAYOUT_BUILD)/core.mag --work $(LAYOUT_BUILD)/dnw_check
-	rm -rf $(TIE_CUT) && mkdir -p $(TIE_CUT)/layout && cp layout/core.tcl layout/draw.tcl $(TIE_CUT)/layout/
-	patch -s -p1 -d $(TIE_CUT) < tests/cases/dnw_tie_cut.patch
-	cd $(TIE_CUT)/layout && $(LAYOUT_MAGIC) core.tcl > magic.log 2>&1 < /dev/null
-	@if python3 scripts/check_dnw_tie.py --layout $(TIE_CUT)/build/layout/core.mag --work $(TIE_CUT)/dnw_check \
-		> $(TIE_CUT)/check.log 2>&1; then \
-		echo "check-layout: the deep n-well check passed a layout whose tie is cut" >&2; exit 1; fi
-	@grep -q 'the tie to dnw is cut' $(TIE_CUT)/check.log || \
-		{ cat $(TIE_CUT)/check.log; echo "check-layout: the cut copy failed for another reason" >&2; exit 1; }
-	@echo "check-layout: the copy with the tie cut is refused:"; cat $(TIE_CUT)/check.log
+# The deep n-well check runs on a fresh extraction of each cell with a deep n-well, then on a copy
+# of the layout whose tie is cut, which it must refuse. The core's well is the net dnw; the
+# follower's is tied straight to vdd.
+TIE_CHECK_core :=
+TIE_CHECK_sf_buffer := --schematic circuits/sf_buffer.sp --cell sf_buffer --port vdd
+TIE_PATCH_core := tests/cases/dnw_tie_cut.patch
+TIE_PATCH_sf_buffer := tests/cases/dnw_tie_cut_sf_buffer.patch
+
+TIE_CHECKS := check-tie-core check-tie-sf_buffer
+check-layout: $(TIE_CHECKS)
+
+.PHONY: $(TIE_CHECKS)
+$(TIE_CHECKS): check-tie-%: $(LAYOUT_BUILD)/%.mag
+	python3 scripts/check_dnw_tie.py --layout $(LAYOUT_BUILD)/$*.mag $(TIE_CHECK_$*) --work $(LAYOUT_BUILD)/dnw_check_$*
+	rm -rf $(TIE_CUT)_$* && mkdir -p $(TIE_CUT)_$*/layout && cp layout/$*.tcl layout/draw.tcl $(TIE_CUT)_$*/layout/
+	patch -s -p1 -d $(TIE_CUT)_$* < $(TIE_PATCH_$*)
+	cd $(TIE_CUT)_$*/layout && $(LAYOUT_MAGIC) $*.tcl > magic.log 2>&1 < /dev/null
+	@if python3 scripts/check_dnw_tie.py --layout $(TIE_CUT)_$*/build/layout/$*.mag $(TIE_CHECK_$*) --work $(TIE_CUT)_$*/dnw_check \
+		> $(TIE_CUT)_$*/check.log 2>&1; then \
+		echo "check-layout: the deep n-well check passed a $* layout whose tie is cut" >&2; exit 1; fi
+	@grep -q 'the tie to .* is cut' $(TIE_CUT)_$*/check.log || \
+		{ cat $(TIE_CUT)_$*/check.log; echo "check-layout: the cut $* copy failed for another reason" >&2; exit 1; }
+	@echo "check-layout: the $* copy with the tie cut is refused:"; cat $(TIE_CUT)_$*/check.log

@@ -106,11 +106,12 @@ quit -noprompt
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Check that the deep n-well of the drawn core is the net dnw.")
+    parser = argparse.ArgumentParser(description="Check that the deep n-well of a drawn cell is tied to its supply.")
     parser.add_argument("--layout", default="build/layout/core.mag")
     parser.add_argument("--schematic", default="circuits/core.sp")
     parser.add_argument("--cell", default="core")
     parser.add_argument("--work", default="build/layout/dnw_check")
+    parser.add_argument("--port", help="a deep n-well tied straight to this port instead of through the net dnw")
     args = parser.parse_args()
 
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "magic")
@@ -119,7 +120,7 @@ def main():
         if not os.path.isfile(path):
             fail(f"no file at {path}")
 
-    wanted = expected_devices(args.schematic, args.cell)
+    wanted = [] if args.port else expected_devices(args.schematic, args.cell)
     index, value = dnwell_class(tech)
     extract(args.layout, args.work, magicrc)
     ext = read(os.path.join(args.work, "flat.ext"))
@@ -141,6 +142,12 @@ def main():
                 wells.append(fields[1].strip('"'))
     if not wells:
         fail(f"no deep n-well in {args.layout}")
+    if args.port:
+        loose = [well for well in wells if well != args.port]
+        if loose:
+            fail(f"deep n-well node(s) {', '.join(loose)} are not the port {args.port}; the tie to {args.port} is cut")
+        print(f"check_dnw_tie: {len(wells)} deep n-well node(s) on the port {args.port}")
+        return
 
     # DEVICES ON EACH WELL
     devices = []
