@@ -31,8 +31,7 @@ XMS2 iref pd ndio vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.7
 XMD ndio ndio vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=8 ps=13.74               ; nb master, 20 uA
 
 * NB FILTER
-XRN ndio nb vss sky130_fd_pr__res_high_po_0p35 l=3.97                                          ; 5 kOhm and 1 pF, 5 ns: removes line noise above 30 MHz and still settles within the wake-up
-XCN nb vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XRN ndio nb vss sky130_fd_pr__res_high_po_0p35 l=3.97                                          ; 5 kOhm into the 2 pF of sink and master gates on nb: no capacitor of its own, which the 20 uA of iref would have to charge after a release
 XMBN ndio bypass nb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 ; lvt, since nb leaves a standard device barely on at ss_cold
 XMBND nb bypass_n nb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16     ; half-size dummies take back the bypass's channel charge on both sides
 XMBNE ndio bypass_n ndio vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16

@@ -249,3 +249,74 @@ met everywhere (at most 0.07 at 10 MHz and 0.05 at 100 MHz under mismatch at ss_
      - Minor
      - None. The datasheet's input range includes it
      - Photocurrent sweep at ss_cold (doc/photocurrent.md)
+
+Review of the built specification and of the macro plan
+-------------------------------------------------------
+
+The built specification (drawn core, commit 9513915) was read by two readers with no part in the design, one
+of the circuits and layout and one of the benches and model against the specification, and the plan for the
+macro and the cancellation mode by a third. R25 to R30 come from the first two, P4 and P5 from the third.
+The figures in the last column come from the runs named in the README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R25
+     - At ff_hot the 1.13 mA of M5 and Ry passed one via1 at each end of Ry, 3.9 times the kit's limit, and
+       the M5 row's vcore join carried 1.42 mA through one via2
+     - Serious
+     - Every cut and strap of every drawn block sized from its branch current at ff_hot with a quarter of
+       margin, and each high-current join recorded by its layout script
+     - make check-density: scripts/check_density.py counts the cuts and strap widths in the GDS of the
+       core, the follower, the bias block and the top against the op bench at ff_hot, and refuses a copy
+       of the core with Ry's top terminal on one via1 (tests/cases/ry_one_via1.patch)
+   * - R26, P4
+     - The wake bench released pd at the best clock phase only; at the worst phase ready came at 189.8 ns
+       and could not reach 180 ns by the count alone
+     - Serious
+     - The bench releases at the worst phase and puts its pd pulse at the best. The bias bypasses close
+       from power-down until fast falls, the pbb bypass is a transmission gate, the masters run at
+       160 uA, and the counts are 11, 13 and 15 (doc/failures/bias-fast-start.rst)
+     - wake at every corner, project rows wake_ready_margin (180 ns), wake_ready_after_settle and
+       wake_pulse_ready_after_settle (at least 5 ns)
+   * - R27
+     - The replica carried 0.5 to 0.8 of the main's wiring instead of a quarter, and its own bandwidth was
+       334 MHz against 963 MHz; no bench broke its loops
+     - Moderate
+     - Replica trunks narrow, in the middle of the rows, between vss shields, M1R in a quarter-size p-well.
+       The ratios are now 0.36 to 0.57; a quarter cannot be reached while the replica's units span half of
+       each row (doc/failures/replica-strap-width.rst). The low-pass split moved to 900:121
+     - loop at every corner, project rows stability_rgc_replica and stability_feedback_replica; psrr at
+       every corner
+   * - R28
+     - The supply and power-down benches measured ready and dropped it, and the clock was held low only
+     - Moderate (bench)
+     - Both print ready_high and judge it; the power-down bench adds a window with the clock held high
+     - supply and powerdown at every corner, project rows supply_ready and powerdown_ready
+   * - R29
+     - The model's offset was the nominal one, the same for every chip
+     - Moderate (model)
+     - scripts/model_fit.py takes the offset sigma of 30 mismatch samples of the offset bench's chain at
+       its corner, and the model draws an offset per seed around its nominal level
+     - model at every corner, project row model_offset_spread (400 seeds against the fitted sigma)
+   * - R30
+     - While clamped, out and ref floated and stepped by about 0.6 V in common mode when the clamp opened
+     - Moderate
+     - ref stays on its follower; out is tied to the reference follower's node through a switch matched to
+       ref's own, with ordered gate edges; both are held at vss in power-down
+       (doc/failures/clamp-hold-lag.rst)
+     - wake at every corner, project rows wake_common and wake_pulse_common (20 mV), wake_clamp and
+       wake_pulse_clamp (5 mV)
+   * - P5
+     - The macro's AC row needs the sequencer awake, which an operating point does not give, and it left
+       out ss_hot
+     - Serious
+     - clamp and fast are labelled in the top and set by nodesets; v(clamp) is printed and judged; the row
+       runs at tt, ss_cold, ss_hot and ff_hot
+     - signoff/macro.toml, rows macro_bandwidth and macro_clamp

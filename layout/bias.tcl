@@ -33,7 +33,6 @@ set size(XRBB)  {w 0.69 l 0.51}
 set size(XCPA)  {w 22.6 l 22.6}
 set size(XCPB)  {w 22.6 l 22.6}
 set size(XCQ)   {w 22   l 22}
-set size(XCN)   {w 22   l 22}
 set size(XCT)   {w 12   l 12}
 
 # Order of the vertical trunks, left to right. The first four leave on the bottom edge, nb, pb and
@@ -159,11 +158,11 @@ set trunksright $x
 
 # CAPACITOR COLUMN
 # Bottom plates on vcore leave on metal4 over each capacitor, as draw.tcl's own plates do; those of the
-# nb and hold capacitors join a metal3 sheet on the vss trunk.
+# The hold capacitor joins a metal3 sheet on the vss trunk.
 set capleft [expr {$trunksright + 2.0}]
 set capmid [expr {$capleft + 12.0}]
 set ytop [expr {$yp1 - 7.0}]
-foreach {tag net plate} {XCPA pb vcore XCPB pb vcore XCQ pbb vcore XCN nb sheet XCT hold sheet} {
+foreach {tag net plate} {XCPA pb vcore XCPB pb vcore XCQ pbb vcore XCT hold sheet} {
     if {$plate eq "sheet" && ![info exists sheet]} { set sheet [expr {$ytop + 1.0}] }
     set ybottom [capacitor $tag $net vss $capmid $ytop]
     if {$plate ne "sheet"} {
