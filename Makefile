@@ -26,6 +26,7 @@ test: check-sequencer check-layout check-density
 	python3 tests/test_cj_sweep.py
 	python3 tests/test_datasheet_plots.py
 	python3 tests/test_check_density.py
+	python3 tests/test_macro_ac.py
 	yosys -q -p 'read_verilog macro/fienrx.v; hierarchy -top fienrx'
 
 check: all test signoff

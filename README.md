@@ -1,31 +1,36 @@
 # Fienrx
 
-Fienrx is a regulated-cascode (RGC) transimpedance front end for a monolithic short-reach optical receiver in SKY130. It takes the current of a 25 to 400 fF double photodiode and gives at least 60 dBOhm to 500 MHz. The RGC holds the detector node at a low impedance, so the detector capacitance barely moves the bandwidth. A PMOS common-source stage with a res_high_po feedback resistor sets the transimpedance. A quarter-scale replica of both stages gives the dark level on a second output, so the next limiting amplifier sees signal minus replica with process, supply and temperature drift removed. A small counter clamps both outputs after power-down until the bias has settled, then raises ready.
+Fienrx is a regulated-cascode (RGC) transimpedance front end for a monolithic short-reach optical receiver in SKY130. It takes the current of a 25 to 400 fF double photodiode and gives at least 60 dBOhm to 500 MHz. The RGC holds the detector node at a low impedance, so the detector capacitance barely moves the bandwidth. A PMOS common-source stage with a res_high_po feedback resistor sets the transimpedance. A quarter-scale replica of both stages gives the dark level on a second output, so the next limiting amplifier sees signal minus replica with process, supply and temperature drift removed. A small counter clamps out to the reference follower after power-down until the bias has settled, then raises ready.
+
+Every block is drawn, and `make` hands over one hard macro: build/layout/fienrx.gds and fienrx.lef, the extracted netlist of the whole from `signoff run signoff/macro.toml`, the blackbox stub macro/fienrx.v for the digital flow, and the real-number model.
 
 ```
-               vdd (n-well)                          hold (shared clamp node)
-                   |                                   |              |
-  detector    [Cj Rs, Cn0 Rp Rpd]      x                |              |
-  junction ------------------> in --> RGC --> Rf stage --y--> follower --> out --> LA input
-                                    M1 CG, M2 CS boost      replica 1/4 --yr--> follower --> ref --> LA input
-  iref ---> bias: nb, pb, pbb lines, power-down header (vcore), fast-start filter bypass
+               vdd (n-well)
+                   |
+  detector    [Cj Rs, Cn0 Rp Rpd]      x
+  junction ------------------> in --> RGC --> Rf stage --y--> follower --+-- switch --> out --> LA input
+                                    M1 CG, M2 CS boost                  hold (clamped)
+                                                                         |
+                                    replica 1/4 ------------yr--> follower --+-- switch --> ref --> LA input
+  iref ---> bias: nb, pb, pbb lines, power-down header (vcore), filter bypass from release to the end of fast
   clk, pd --> sequencer --> fast, clamp, ready
 ```
 
 ## Ports
 
-| Port | Direction | Level | Function |
-|---|---|---|---|
-| in | input | 0.55 to 0.66 V | Detector anode; photocurrent flows into the pin |
-| out | output | 0.24 to 0.94 V, dark | Signal output into a PMOS-input limiting amplifier. While clamped it is cut from its follower and tied to ref |
-| ref | output | as out | Replica reference output |
-| iref | input | 0.67 to 0.80 V | 20 uA sourced into the pin from a reference that stays on; the pin floats to vdd in power-down |
-| clk | input | CMOS | 100 MHz clock |
-| pd | input | CMOS | Power-down, active high, asynchronous. Must be held high while vdd ramps up |
-| ready | output | CMOS | High once out and ref are released and within 5 mV of their final levels |
-| vdd, vss | supply | 1.62 to 1.98 V | One supply for analog and logic, with 100 pF of decoupling on chip |
+| Port | Direction | Level | Edge | Layer | Function |
+|---|---|---|---|---|---|
+| in | input | 0.55 to 0.66 V | left | metal4 | Detector anode; photocurrent flows into the pin |
+| out | output | see below, dark | right | metal3 | Signal output into a PMOS-input limiting amplifier. While clamped it is cut from its follower and tied to the reference follower |
+| ref | output | as out | right | metal3 | Replica reference output |
+| iref | input | 0.67 to 0.80 V | left | metal4 | 20 uA sourced into the pin from a reference that stays on; the pin floats to vdd in power-down |
+| clk | input | CMOS | bottom | metal3 | 100 MHz clock |
+| pd | input | CMOS | bottom | metal4 | Power-down, active high, asynchronous. Must be held high while vdd ramps up |
+| ready | output | CMOS | bottom | metal3 | High once out and ref are released and within 5 mV of their final levels |
+| vdd | supply | 1.62 to 1.98 V | top | metal4 | One supply for analog and logic; the macro carries 80 pF of decoupling |
+| vss | supply | 0 V | bottom | metal4 | Analog and logic ground, joined only at this pin |
 
-The levels are those of the op bench at the five corners. No power-on reset is built, so a supply ramp with pd low leaves the counter in an undefined state. The wake-up figures assume the bench reference, a kit PMOS mirror with 1 pF on the pin, whose charge helps the nb line up after release. ready rises 180 to 190 ns after pd falls, depending on the clock phase, and at the latest 200 ns when the first synchroniser flip-flop goes metastable.
+LEVELS_AND_WAKE
 
 ## Results
 
