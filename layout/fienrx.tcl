@@ -184,7 +184,7 @@ foreach x {20.0 60.0 100.0} {
 lassign [at core in] inx iny
 rect metal3 [expr {$inx - 0.3}] [expr {$iny - 0.3}] [expr {$inx + 0.3}] [expr {$iny + 0.3}]
 rated via3 $inx $iny $current(xrgc.xm1) 1
-hwire metal4 $iny 0.0 $inx 0.6
+hwire metal4 $iny 0.3 $inx 0.6
 set pinbox(in) [list 0.0 [expr {$iny - 0.3}] 1.0 [expr {$iny + 0.3}] metal4]
 
 # DECOUPLING
@@ -226,12 +226,12 @@ foreach stripe {18.24 45.44} {
     rect metal5 [expr {$logicvss - 1.0}] $y [expr {$seqx + 5.2}] [expr {$y + 1.6}]
     cutarray via4 $logicvss [expr {$y + 0.8}] 1 1
 }
-vwire metal4 $logicvss 0.0 [expr {$seqy + 46.24}] 1.6
+vwire metal4 $logicvss 0.8 [expr {$seqy + 46.24}] 1.6
 set y [expr {$seqy + 31.84}]
 rect metal5 [expr {$seqx + 54.6}] $y [expr {$riser + 1.0}] [expr {$y + 1.6}]
 cutarray via4 $riser [expr {$y + 0.8}] 1 1
 set tie [expr {$seqy + 8.0}]
-vwire metal4 $riser $tie $height 1.6
+vwire metal4 $riser $tie [expr {$height - 0.8}] 1.6
 rect metal1 [lindex $seqbox 2] [expr {$tie - 0.5}] [expr {$riser + 0.6}] [expr {$tie + 0.5}]
 stack $riser $tie 100
 
@@ -245,12 +245,12 @@ foreach port {clk ready pd clamp clamp_n fast fast_n} {
 lassign [at sequencer clk] x y
 set clkx [expr {$seqx - 5.0}]
 hwire metal3 $y $clkx $x 0.3
-vwire metal3 $clkx 0.0 $y 0.3
+vwire metal3 $clkx 0.15 $y 0.3
 set pinbox(clk) [list [expr {$clkx - 0.15}] 0.0 [expr {$clkx + 0.15}] 1.0 metal3]
 lassign [at sequencer ready] x y
 set readyx [expr {$seqx + 65.0}]
 hwire metal3 $y $x $readyx 0.3
-vwire metal3 $readyx 0.0 $y 0.3
+vwire metal3 $readyx 0.15 $y 0.3
 set pinbox(ready) [list [expr {$readyx - 0.15}] 0.0 [expr {$readyx + 0.15}] 1.0 metal3]
 
 # pd and the sequencer's outputs climb to the channel on metal4, one column each; a column further
@@ -266,7 +266,7 @@ foreach net $columns {
     incr k
 }
 set pinbox(pd) [list [expr {$columnx(pd) - 0.2}] 0.0 [expr {$columnx(pd) + 0.2}] 1.0 metal4]
-vwire metal4 $columnx(pd) 0.0 $columny(pd) 0.4
+vwire metal4 $columnx(pd) 0.2 $columny(pd) 0.4
 
 # DECOUPLING SUPPLY
 # The rows' vdd trunk climbs over the sequencer's columns on metal5 to the vdd riser.
@@ -366,7 +366,7 @@ vwire metal3 $x $y [expr {$by - 0.5}] 0.3
 # Right edge: out and ref to the macro's edge, the hold link on metal4.
 foreach {instance net} {buffer out buffer_ref out} {
     lassign [at $instance $net] x y
-    hwire metal3 $y $x $width 0.5
+    hwire metal3 $y $x [expr {$width - 0.25}] 0.5
     set pinbox([expr {$instance eq "buffer" ? "out" : "ref"}]) [list [expr {$width - 1.0}] [expr {$y - 0.25}] $width [expr {$y + 0.25}] metal3]
 }
 set link [expr {$right + 1.5}]
@@ -414,7 +414,7 @@ foreach entry [lsort -real -index 0 $sides] {
     incr k
 }
 set pinbox(iref) [list 0.0 [expr {$track(iref) - 0.2}] 1.0 [expr {$track(iref) + 0.2}] metal4]
-lappend span(iref) 0.0
+lappend span(iref) 0.2
 
 # The header's current comes straight down from the rail.
 lassign [at bias vdd] x y

@@ -72,11 +72,11 @@ The dark offset sigma was 9.6 mV on the first cut's schematic and is 8.1 mV on t
 
 ## Behavioural model
 
-model/fienrx_model.sv is a real-number model of the front end for chip simulation in Icarus. It contains the sequencer's RTL and model/front_end_model.sv, which carries the detector branch (Cj, Rs, and Cn0, Rp, Rpd with its DC block), the amplifier's input resistance, two amplifier poles and the low-frequency transimpedance, white input noise from a seeded generator, the dark levels of out and ref (their difference is the dark offset), and the wake-up: both outputs sit at the power-down level while pd or the clamp is on, and settle to their dark levels once the clamp opens. The model is a state-space system that is discretised exactly for an input held over each step, so any step is stable.
+model/fienrx_model.sv is a real-number model of the front end for chip simulation in Icarus. It contains the sequencer's RTL and model/front_end_model.sv, which carries the detector branch (Cj, Rs, and Cn0, Rp, Rpd with its DC block), the amplifier's input resistance, two amplifier poles and the low-frequency transimpedance, white input noise from a seeded generator, the dark levels of out and ref (their difference is the dark offset), and the wake-up: both outputs sit at the power-down level while pd is high, ref settles from the release with out tied to it while the clamp is on, and out settles to its own dark level once the clamp opens. Each seed draws its own dark offset of out around the nominal level, with the sigma of the transistors' mismatch. The model is a state-space system that is discretised exactly for an input held over each step, so any step is stable.
 
-The parameters come from an include file, fienrx_params.svh, which scripts/model_fit.py writes for one corner from runs of the transistors: an AC run of the awake chain with the extracted core (transimpedance, input resistance at 1 MHz, dark levels), a .noise run (input noise to 500 MHz, spread evenly over that band), and a power-down and wake-up of the whole front end with the sequencer as its routed netlist (power-down level, settling after the clamp opens). The fit divides the detector's current division out of the transimpedance and fits two poles to the magnitude of the rest up to 1.5 times its -3 dB edge. scripts/response.py holds the bandwidth, overshoot and two-pole fit, with tests on known one-pole and two-pole responses.
+The parameters come from an include file, fienrx_params.svh, which scripts/model_fit.py writes for one corner from runs of the transistors: an AC run of the awake chain with the extracted core (transimpedance, input resistance at 1 MHz, dark levels), a .noise run (input noise to 500 MHz, spread evenly over that band), and a power-down and wake-up of the whole front end with the sequencer as its routed netlist (power-down level, settling from the release and after the clamp opens), and 30 mismatch samples of the awake chain with the seeds of the dark offset row (the offset sigma). The fit divides the detector's current division out of the transimpedance and fits two poles to the magnitude of the rest up to 1.5 times its -3 dB edge. scripts/response.py holds the bandwidth, overshoot and two-pole fit, with tests on known one-pole and two-pole responses.
 
-The model bench (`model` in signoff/fienrx.toml) fits the model at each corner, drives the model with tones at the AC run's frequencies (benches/model_tones.sv) and prints the model's bandwidth against the transistors'. The logic bench (`logic`) fits the model at tt and runs benches/logic_tb.sv, a self-checking bench of the sequencer's RTL around the model: wake-ups at several clock phases, pd pulses down to 5 ns between clock edges, the clock stopped in power-down and while awake, ready against the model's settling, and a reset test that counts every unknown output after pd.
+The model bench (`model` in signoff/fienrx.toml) fits the model at each corner, drives the model with tones at the AC run's frequencies (benches/model_tones.sv) and prints the model's bandwidth against the transistors'. It also runs benches/model_offset.sv, 400 copies of the model with fixed seeds, and prints the spread of their dark offsets against the fitted sigma (project row model_offset_spread). The logic bench (`logic`) fits the model at tt and runs benches/logic_tb.sv, a self-checking bench of the sequencer's RTL around the model: wake-ups at several clock phases, pd pulses down to 5 ns between clock edges, the clock stopped in power-down and while awake, ready against the model's settling, and a reset test that counts every unknown output after pd.
 
 ## Sequencer flow
 
@@ -87,9 +87,12 @@ flow/run.sh takes the sequencer through the stock OpenROAD flow with sky130_fd_s
 | Fault | Patch | Caught by |
 |---|---|---|
 | Rf drawn and entered in the 0.35 um high-resistance poly instead of the 0.69 um one, so Rf nearly doubles and the model's poles move | tests/faults/feedback_resistor_narrow.patch | row bandwidth |
-| The pb filter capacitor returned to vss instead of vcore | tests/faults/pb_filter_to_ground.patch | row supply_rejection_100m |
+| The pb filter capacitors drawn and entered with their plates on vss instead of vcore | tests/faults/pb_filter_to_ground.patch | row supply_rejection_100m |
 | The counter started from the first synchroniser stage | tests/faults/synchroniser_one_stage.patch | row logic_bench |
 | A replica unit of M5 drawn as a main unit (signoff/core.toml) | tests/faults/layout_replica_unit.patch | LVS |
+| The signal follower's clamp pin left out of the top's routes (signoff/macro.toml) | tests/faults/macro_clamp_open.patch | LVS |
+
+`make check` also draws copies that the project's own checks must refuse: the core with Ry's top terminal on one via1 (tests/cases/ry_one_via1.patch, the current-density check) and the core and the follower with their deep n-well ties cut (tests/cases/dnw_tie_cut.patch and dnw_tie_cut_sf_buffer.patch, the deep n-well check).
 
 ## Cj sweep
 
@@ -99,17 +102,35 @@ flow/run.sh takes the sequencer through the stock OpenROAD flow with sky130_fd_s
 
 doc/datasheet.md describes the front end for its users: pins, operating conditions, the results table, the main curves, supply rejection, the average-photocurrent range, the model and the integration rules. `make datasheet-runs` runs the signoff benches that the curves need, including a photocurrent sweep at tt, ss_cold and ss_hot, and `make datasheet-plots` draws the curves (scripts/datasheet_plots.py, with matplotlib) and writes doc/photocurrent.md.
 
-## Drawn core
+## Drawn blocks
 
-The RGC, the Rf stage and the replica are drawn as one core by `layout/core.tcl`, a Magic script that places the kit's device generators by coordinates. Main and replica devices of M2, M3, M5 and M6 share rows of 15 units with the replica's at positions 5, 8 and 11 and a dummy at each end. The resistor pairs are arrays of unit strips with the main's between the replica's. M1 and its replica sit side by side in one deep n-well, each in its own p-well, and the deep n-well is fed from vcore through a 21 kOhm and 0.5 pF filter. `signoff run signoff/core.toml` checks DRC in KLayout and Magic, LVS in Netgen and the core's own bandwidth row on the extraction, and plants one layout fault (a replica unit of M5 drawn as a main unit), which LVS catches.
+Each leaf is drawn by a short Magic script under layout/ that places the kit's device generators by coordinates and shares its drawing procedures from layout/draw.tcl: the core (RGC, Rf stage and replica) by core.tcl, the output follower by sf_buffer.tcl (one cell, placed twice) and the bias block by bias.tcl. Each has a configuration of kind analog with DRC in KLayout and Magic, LVS in Netgen, extraction and one row on the block alone at tt, ss_cold, ss_hot and ff_hot, and every row of signoff/fienrx.toml simulates the three extractions with the sequencer's routed netlist.
 
-![Drawn core](doc/core_layout.png)
+| Block | Configuration | Row on the block alone | Size |
+|---|---|---|---|
+| core | signoff/core.toml | core_bandwidth, junction current to y, Cj 400 fF, at least 500 MHz | 108 x 149 um |
+| sf_buffer | signoff/sf_buffer.toml | follower_bandwidth, in to out into the LA input, at least 3 GHz | 32 x 43 um |
+| bias | signoff/bias.toml | bias_settle, release to nb and vcore - pb within 1% for good, at most 100 ns | 94 x 167 um |
 
-The picture is rendered from the GDS by layout/render.py (`make layout-png`).
+In the core, main and replica devices of M2, M3, M5 and M6 share rows of 15 units with the replica's at positions 5, 8 and 11 and a dummy at each end, and the resistor pairs are arrays of unit strips with the main's between the replica's. M1 and its replica sit in one deep n-well, each in its own p-well (M1R's a quarter of M1's), and the deep n-well is fed from vcore through a 21 kOhm and 0.5 pF filter. The metal3 trunks run over the rows' centre line, the replica's narrow ones in the middle between two vss shields. The extraction puts 52 fF of wiring on in, 80 fF on x and 48 fF on y; the replica's inr, xr, yraw and g1r carry 0.57, 0.36, 0.40 and 0.35 of the main's wiring, and g1 couples 2.6 fF to g1r (all from `signoff extract signoff/core.toml core` on commit e90be97). A quarter cannot be reached while the replica's units span half of each row. The replica tracks the main to 471 MHz at tt (inr to yraw), against 995 MHz for the main.
 
-The extraction puts 63 fF of wiring on in, 79 fF on x and 53 fF on y, more than the plan's estimates of 20, 30 and 20 fF, mostly as coupling between neighbouring source and drain columns. Every row of signoff/fienrx.toml simulates this extraction for the core, with the other blocks as schematic. The loop bench breaks both loops inside the schematic blocks rgc and tia_stage, so make writes the extracted wiring on in, x, y, g1 and sb into build/loop/wire_caps.sp (scripts/node_caps.py), and the bench adds it as grounded capacitors. The op bench builds the chain from the same schematic blocks to reach each device by name, which gives the same operating point, because the extraction adds only capacitance.
+The loop bench breaks the main's and the replica's loops inside the schematic blocks, so make writes the extracted wiring on in, x, y, g1, sb and their replica nodes into build/loop/wire_caps.sp (scripts/node_caps.py), and the bench adds it as grounded capacitors. The op bench builds the chain from the schematic blocks of the core and from copies of the follower and bias schematics that make writes under other names (build/op/named_blocks.sp), to reach each device by name; the extraction adds only capacitance, so the operating point is the same.
 
-signoff's LVS passes a deep n-well whose tie is cut, since the floating well extracts as a node with no device. `make check-layout` runs scripts/check_dnw_tie.py on the extraction, and on a copy with the tie cut, which it must refuse. The row core-dnw-tie in signoff/pending records this.
+signoff's LVS passes a deep n-well whose tie is cut, since the floating well extracts as a node with no device. `make check-layout` runs scripts/check_dnw_tie.py on the core's extraction and on the follower's, and on copies with the tie cut, which it must refuse. The rows core-dnw-tie and sf_buffer-dnw-tie in signoff/pending record this.
+
+## Current density
+
+Every cut and strap that carries a branch current is sized from that current at ff_hot (ff, 1.98 V, 85 C) against the kit's limits at 90 C from its technology LEF: per cut 0.36 mA for mcon, 0.29 mA for via1, 0.48 mA for via2 and via3 and 2.49 mA for via4, per um of width 2.8 mA for metal1 and metal2 and 6.8 mA for metal3 and metal4. Each script records its high-current joins in build/layout/CELL.joins, and `make check-density` (scripts/check_density.py) runs the op bench at ff_hot, counts each join's cuts or measures its strap's width in the GDS, and fails on any join over its limit. It must also refuse a copy of the core whose Ry terminal is back on one via1, as in the core's first drawing.
+
+## Macro
+
+layout/fienrx.tcl draws the top cell fienrx, 372 x 380 um (0.141 mm2). The signal runs left to right: in enters on the left edge, over the core's left part on metal4, and out and ref leave the followers on the right edge. The bias block sits above the core's supply end, the two followers are stacked on the right with the reference one above, and the sequencer's routed GDS from the flow sits in the bottom right corner, farthest from in, inside an n-well ring on vdd. The core has a p+ ring on vss. Between the core and the blocks above it, nets run on metal4 tracks and reach their pins on metal3 drops, so only a track and a drop of one net ever meet. Analog vss runs along the bottom edge, and the sequencer's ground reaches the vss pin on its own lead, so the two meet only at the pin. Beside the core, 80 nfet_01v8 units of 4 x 8/4 um give 80 pF of decoupling from vdd to vss, which the function and wake benches take from circuits/fienrx.sp instead of a bench capacitor. The flow's pin shapes carry no metal under their labels, so the top paints metal3 over each of them.
+
+![Whole macro](doc/macro_layout.png)
+
+The pictures are rendered from the GDS by layout/render.py (`make layout-png`).
+
+`signoff run signoff/macro.toml` checks the top cell alone with the leaves and the routed standard cells below it: DRC, LVS of the whole against circuits/fienrx.sp with the sequencer's routed netlist (build/macro/fienrx.sp, written by make), the LEF that Magic writes (build/layout/fienrx.lef), extraction, and the bandwidth from the junction current to out - ref of the whole extracted macro at 400 fF at tt, ss_cold, ss_hot and ff_hot. An operating point has no history, so scripts/macro_ac.py first wakes the macro up in a transient and then sets every node of the AC run's operating point from its end by nodesets, and v(clamp) is printed and judged. macro/fienrx.v is a blackbox stub of the pins for the digital flow.
 
 ## Crossings
 
