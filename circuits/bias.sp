@@ -5,7 +5,9 @@
 * POWER-DOWN LOGIC
 XMI1 pd_n pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI2 pd_n pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMH vcore pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=435.8 ; hvt, since the standard device leaks 7.8 uA at ff_hot; 28 mV drop at 2.2 mA at ss_cold
+XMI3 pd_d pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 ; drives the header's gate, so the pd pin sees small gates only and a short pd pulse reaches the sequencer at full swing
+XMI4 pd_d pd_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
+XMH vcore pd_d vdd vdd sky130_fd_pr__pfet_01v8_hvt w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=435.8 ; hvt, since the standard device leaks 7.8 uA at ff_hot; 28 mV drop at 2.2 mA at ss_cold
 
 * BYPASS CONTROL
 * The filters are bypassed from pd until fast falls, so the lines charge from the release rather than from

@@ -2,6 +2,8 @@
 # Generator widths are per finger. Each row is one device, or several that share a gate or a source;
 # pattern letters name the units and only select straps.
 set size(XMH)   {w 5   l 0.15 nf 80}
+set size(XMI3)  {w 4   l 0.15 nf 2}
+set size(XMI4)  {w 2   l 0.15 nf 2}
 set size(XMP1)  {w 4   l 0.75 nf 36}
 set size(XMP2)  {w 2.5 l 0.5  nf 36}
 set size(XMN1)  {w 2   l 0.5  nf 32}
@@ -37,7 +39,7 @@ set size(XCT)   {w 12   l 12}
 
 # Order of the vertical trunks, left to right. The first four leave on the bottom edge, nb, pb and
 # pbb on the right edge; supplies are wider.
-set trunks {vdd iref pd fast fast_n pd_n hold hold_n bypass bypass_n stack1 stack2 ndio sbm pbm pbbm nb pb pbb vcore vss}
+set trunks {vdd iref pd fast fast_n pd_n pd_d hold hold_n bypass bypass_n stack1 stack2 ndio sbm pbm pbbm nb pb pbb vcore vss}
 set ports {iref pd fast fast_n nb pb pbb vcore vdd vss}
 
 source draw.tcl
@@ -75,7 +77,7 @@ set y [expr {$top - $rail - 1.5}]
 # strap rises to the vdd rail through a metal3 plate, and the drain strap runs on to the vcore pin.
 set hdr [stack XMH sky130_fd_pr__pfet_01v8_hvt M {
     {vdd 1.2 M S 1.2} {vdd 1.2 M ring 1.2} {vcore -1.2 M D 1.2}
-} common pd]
+} common pd_d]
 set hdrleft [expr {-[rowspan XMH M]}]
 set keep {}
 foreach entry $pins {
@@ -88,6 +90,11 @@ foreach k {0 1 2 3 4 5} {
     rect via2 $x [expr {$hdr + 0.75}] [expr {$x + 2.0}] [expr {$hdr + 1.65}]
 }
 set vcorestrap [expr {$hdr - 1.2}]
+
+# HEADER DRIVER
+# The NMOS row comes first, so that the driver's n-well keeps its spacing to the header's.
+stack XMI4 sky130_fd_pr__nfet_01v8 M {{vss 0.5 M S} {vss 0.5 M ring} {pd_d -0.5 M D}} common pd_n
+stack XMI3 sky130_fd_pr__pfet_01v8 M {{vdd 0.5 M S} {vdd 0.5 M ring} {pd_d -0.5 M D}} common pd_n
 
 # MASTERS
 # PMOS and NMOS rows alternate, so that wells on different nets keep their spacing.

@@ -9,7 +9,7 @@ set leaf(buffer_ref) {284.0 307.86}
 set leaf(bias)       {10.0 204.0}     ;# lower left corner
 set decapx 126.0                      ;# left edge of the decoupling rows
 set width 372.0
-set height 380.0
+set height 392.0
 
 # CHANNEL
 # Nets between the leaves run on metal4 tracks between the core and the blocks above it, and reach

@@ -2,14 +2,14 @@
 
 Fienrx is a transimpedance front end for a monolithic short-reach optical receiver in SKY130. It takes the current of a 25 to 400 fF double photodiode and gives at least 60 dBOhm to 500 MHz at every corner. A regulated-cascode input stage (M1 common gate, M2 common-source booster, both nfet_01v8_lvt) holds the detector node at about 24 Ohm at low frequency, so the detector's capacitance barely moves the bandwidth. A PMOS common-source stage with a res_high_po feedback resistor sets the transimpedance, and an NMOS source follower drives out. A quarter-scale replica of the chain drives ref with the dark level of out, so a limiting amplifier that takes out - ref sees the signal with process, supply and temperature drift removed. A bias block with power-down headers and fast-start pull-ups feeds both, and a small counter clamps both outputs after power-down until the bias has settled, then raises ready.
 
-The core (the input stage, the feedback stage and the replica) is drawn as one common-centroid layout, and every figure below marked extracted simulates its extraction, with the buffers, the bias block and the sequencer's routed netlist as transistors.
+Every block is drawn, and the front end is delivered as one hard macro of 372 x 380 um (GDS, LEF, and an extracted netlist of the whole). Every figure below marked extracted simulates the extracted core, followers and bias block, with the sequencer's routed netlist as transistors; the macro's own row simulates the extraction of the whole top cell.
 
 ## Pins
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | in | input | 0.55 to 0.66 V | Detector anode; photocurrent flows into the pin |
-| out | output | 0.24 to 0.94 V, dark | Signal output into a PMOS-input limiting amplifier. While clamped it is cut from its follower and tied to ref |
+| out | output | OUT_LEVELS, dark | Signal output into a PMOS-input limiting amplifier. While clamped it is cut from its follower and tied to the reference follower |
 | ref | output | as out | Replica reference output |
 | iref | input | 0.67 to 0.80 V | 20 uA sourced into the pin from a reference that stays on; the pin floats to vdd in power-down |
 | clk | input | CMOS | 100 MHz clock |
@@ -105,12 +105,13 @@ doc/photocurrent.md gives the rows of the ac, noise, step, op, psrr and loop ben
 
 ## Behavioural model
 
-model/fienrx_model.sv is a real-number model of the front end for chip simulation in Icarus: the sequencer's RTL and model/front_end_model.sv with the detector branch, the amplifier's input resistance and two poles, the transimpedance, the input noise, the dark levels of out and ref, and the wake-up. Its parameters are written per corner by scripts/model_fit.py from transistor runs of the extracted core into fienrx_params.svh, which the model includes (compile with `-I` on its folder). The model's bandwidth lies within 2.6% of the transistors' at every corner at 400 fF (the model bench in the run of commit 2b39f42; the row allows 15%). At 25 fF and tt it gives 898 MHz against the transistors' 858 MHz, 4.7% fast, because the input stage's inductive input impedance, which lifts the transistors' bandwidth at 400 fF, is not in the model (doc/failures/model-pole-fit.rst). The model's wake-up holds both outputs at the power-down level while the clamp is on and lets them settle exponentially once it opens, with the time constants that put them within 5 mV when the transistors got there. It knows nothing of the supply, the well or the photocurrent's effect on the bias.
+model/fienrx_model.sv is a real-number model of the front end for chip simulation in Icarus: the sequencer's RTL and model/front_end_model.sv with the detector branch, the amplifier's input resistance and two poles, the transimpedance, the input noise, the dark levels of out and ref, and the wake-up. Its parameters are written per corner by scripts/model_fit.py from transistor runs of the extracted core into fienrx_params.svh, which the model includes (compile with `-I` on its folder). The model's bandwidth lies within MODEL_BW of the transistors' at every corner at 400 fF (the model bench in the run of RUN_COMMIT; the row allows 15%). At 25 fF and tt it gave 898 MHz against the transistors' 858 MHz, 4.7% fast, on the circuits of commit 38a98b5 (not rerun since), because the input stage's inductive input impedance, which lifts the transistors' bandwidth at 400 fF, is not in the model (doc/failures/model-pole-fit.rst). The model holds both outputs at the power-down level while pd is high; from the release ref settles exponentially with out tied to it, and once the clamp opens out settles to its own dark level, with the time constants that put them within 5 mV when the transistors got there. Each seed draws a dark offset of out with the sigma of 30 mismatch samples of the transistors at the same corner. It knows nothing of the supply, the well or the photocurrent's effect on the bias.
 
 ## Integration rules
 
 - Hold pd high while vdd ramps up. No power-on reset is built, so a ramp with pd low leaves the counter in an undefined state, and ready may follow the ramp for its first tens of nanoseconds before pd's own level is defined.
-- Place about 100 pF of decoupling between vdd and vss on the chip. The wake-up and eye figures assume 100 pF of MIM capacitance behind a 1 Ohm, 1 nH package.
+- The macro carries 80 pF of MOS decoupling between vdd and vss. The wake-up and eye figures assume it behind a 1 Ohm, 1 nH package and no other decoupling.
+- Place the macro with in facing the detector and out and ref facing the limiting amplifier; pin edges and layers are in build/layout/fienrx.lef. The substrate isolation of the sequencer (distance, a p+ ring around the core, an n-well ring around the sequencer, and logic and analog vss joined only at the pin) is drawn, not simulated, since the extraction does not model the substrate.
 - Drive iref with 20 uA from a reference that stays on through power-down, with about 1 pF on the pin. The wake-up figures assume a kit PMOS mirror of that kind, whose charge on the pin helps the nb line up after release.
 - Follow with a PMOS-input limiting amplifier. The dark level of out and ref runs from 0.24 to 0.94 V over the corners, which an NMOS pair would not take at the low end.
 - Bias the detector's n-well from a filtered node rather than from vdd. On vdd the well's capacitance brings the supply gain up to 0.1 near 10 MHz.
@@ -125,9 +126,9 @@ The sequencer goes through the stock OpenROAD flow with sky130_fd_sc_hd at 100 M
 | Count after the release | fast | clamp | ready |
 |---|---|---|---|
 | pd high | low | high | low |
-| 1 to 12 (after two synchroniser cycles) | high | high | low |
-| 13 and 14 | low | high | low |
-| 15 and 16 | low | low | low |
-| 17 on | low | low | high |
+| 1 to 11 (after two synchroniser cycles) | high | high | low |
+| 12 | low | high | low |
+| 13 and 14 | low | low | low |
+| 15 on | low | low | high |
 
-ready therefore rises 19 clock edges after the release, 180 to 190 ns at 100 MHz depending on the clock's phase, and at the latest 200 ns when the first synchroniser stage goes metastable. Any pd pulse, however short, clears the counter at once and drops ready.
+ready therefore rises 17 clock edges after the release, 160 to 170 ns at 100 MHz depending on the clock's phase. Any pd pulse, however short, clears the counter at once and drops ready. The bias block closes its filter bypasses from the release until fast falls, so the lines charge from the release and not from the first fast cycle.
