@@ -297,14 +297,5 @@ foreach net $ports {
     port make
 }
 
-# CHECK AND WRITE
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-puts "DRC errors: [drc list count total]"
-writejoins bias
-save bias
-writeall force
-gds write bias.gds
+finish bias
 quit -noprompt

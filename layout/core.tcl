@@ -410,14 +410,5 @@ foreach net $ports {
     port make
 }
 
-# CHECK AND WRITE
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-puts "DRC errors: [drc list count total]"
-writejoins core
-save core
-writeall force
-gds write core.gds
+finish core
 quit -noprompt

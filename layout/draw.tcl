@@ -324,3 +324,17 @@ array set cutlimit {mcon 360 via1 290 via2 480 via3 480 via4 2490}
 proc cutsfor {type current} {
     return [expr {max(1, int(ceil($current * 1.25 / $::cutlimit($type))))}]
 }
+
+# CHECK AND WRITE
+# Prints the DRC count that the make rule looks for, then writes the cell, its joins and its GDS.
+proc finish {cell} {
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    puts "DRC errors: [drc list count total]"
+    writejoins $cell
+    save $cell
+    writeall force
+    gds write $cell.gds
+}

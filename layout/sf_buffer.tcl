@@ -395,15 +395,6 @@ foreach row $sinkrows {
     incr index
 }
 branchjoin sink_vss_trunk xbuffer.xm8 1.0 metal3 [expr {$leftx(vss) - 0.5}] [expr {[lindex $sinkrows end 1] - 1.1}] [expr {$leftx(vss) + 0.5}] [expr {$bottom + 0.1}]
-writejoins sf_buffer
 
-# CHECK AND WRITE
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-puts "DRC errors: [drc list count total]"
-save sf_buffer
-writeall force
-gds write sf_buffer.gds
+finish sf_buffer
 quit -noprompt

@@ -138,7 +138,7 @@ The pictures are rendered from the GDS by layout/render.py (`make layout-png`).
 
 ## Use
 
-Build the sequencer through the flow, the drawn core, its extraction and the loop bench's wiring, and characterise the main benches at tt:
+Build the sequencer through the flow, the drawn leaves, the macro with its GDS, LEF and LVS netlist, the core's extraction and the loop and op benches' inputs, and characterise the main benches at tt:
 
 ```
 make
@@ -151,24 +151,25 @@ Run the tests and the whole sign-off, then print the pending list:
 make check
 ```
 
-`make check` is what `.ci/run` calls. It needs the tools of this machine on the path (ngspice, Yosys, OpenROAD, Icarus Verilog, Magic, Netgen, KLayout and `signoff`), OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and matplotlib, which `.ci/run` installs. `make crossings`, `make cj-sweep`, `make datasheet-runs`, `make datasheet-plots` and `make layout-png` are not part of it.
+`make check` is what `.ci/run` calls. It needs the tools of this machine on the path (ngspice, Yosys, OpenROAD, Icarus Verilog, Magic, Netgen, KLayout and `signoff`), OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and matplotlib and KLayout's Python module, which `.ci/run` installs. `make crossings`, `make cj-sweep`, `make datasheet-runs`, `make datasheet-plots` and `make layout-png` are not part of it.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine. It runs every bench at the five corners and the offset bench over 30 mismatch samples, and holds each figure to the locked limits in `signoff/fienrx.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make check` prints.
+The project needs `signoff`, the sign-off command installed on the machine. `make check` runs it on every configuration in signoff/: fienrx.toml (kind models) runs every bench at the five corners and the offset bench over 30 mismatch samples, and holds each figure to the locked limits in `signoff/fienrx.limits.toml` and to the project's own rows; core.toml, sf_buffer.toml and bias.toml check each drawn leaf, and macro.toml the whole macro. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make check` prints.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| circuits | One subcircuit a file: rgc, tia_stage, replica, core, sf_buffer, bias, and the top fienrx.sp |
+| circuits | One subcircuit a file: rgc, tia_stage, replica, core, sf_buffer, bias, and the top fienrx.sp with the macro's decoupling |
 | rtl | The sequencer in SystemVerilog |
 | model | The real-number model of the front end |
 | flow | The sequencer's configuration, constraints and script for the stock OpenROAD flow |
 | benches | ngspice decks, the detector, LA input and reference models, the PRBS7 pattern written by scripts/prbs_pwl.py, and the model's tone bench and the logic bench in SystemVerilog |
-| scripts | The model's fit and benches, the response measurements, the Cj sweep table, the datasheet plots, the pattern generator, bench run times, the crossings table, the deep n-well check and the node capacitance of the extraction |
-| layout | The Magic script of the core and the KLayout script of its picture |
+| scripts | The model's fit and benches, the macro's AC bench, the response measurements, the Cj sweep table, the datasheet plots, the pattern generator, bench run times, the crossings table, the deep n-well and current-density checks and the node capacitance of the extraction |
+| layout | The Magic scripts of the core, the follower, the bias block and the top, their shared drawing procedures, and the KLayout script of the pictures |
+| macro | The blackbox stub of the macro's pins for the digital flow |
 | crossings | The configuration of the crossing run |
 | tests | Icarus bench of the sequencer and tests of the scripts; tests/cases holds their inputs, tests/faults the planted faults |
-| doc | Datasheet with its curves, design review, the crossing, Cj sweep and photocurrent tables, the layout picture and notes on design failures |
+| doc | Datasheet with its curves, design review, the crossing, Cj sweep and photocurrent tables, the layout pictures and notes on design failures |
 | signoff | Configuration, the locked limits and the pending list |
