@@ -30,45 +30,58 @@ Every block is drawn, and `make` hands over one hard macro: build/layout/fienrx.
 | vdd | supply | 1.62 to 1.98 V | top | metal4 | One supply for analog and logic; the macro carries 80 pF of decoupling |
 | vss | supply | 0 V | bottom | metal4 | Analog and logic ground, joined only at this pin |
 
-LEVELS_AND_WAKE
+The levels are those of the op bench at the five corners; out and ref sit at 0.18 V (ss_cold) to 0.85 V (ff_hot) when dark. No power-on reset is built, so a supply ramp with pd low leaves the counter in an undefined state. The wake-up figures assume the bench reference, a kit PMOS mirror with 1 pF on the pin, and the macro's own decoupling behind a 1 Ohm, 1 nH package. Released just after the clock edge that the first synchroniser flip-flop samples (the worst phase), ready rises 169.7 to 170.2 ns after pd falls, and after a 5 ns pd pulse that ends just before that edge (the best phase) 162.3 to 162.7 ns after its end, with the outputs settled at least 17 ns earlier in both cases (the run named under Results). A release inside the first flip-flop's recovery window, where it may go metastable, was not simulated.
 
 ## Results
 
-Figures from `signoff run signoff/fienrx.toml` on commit 2b39f42, which ended SIGNOFF PASS, at tt and at the worst of the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot); the core's own row comes from `signoff run signoff/core.toml` in the CI run of commit 23445b4, and the core has not changed since. The source column says what was simulated: the extracted core with the buffers, the bias block and the sequencer's routed netlist as transistors, the schematic blocks, the model, or the sequencer's flow. doc/datasheet.md gives the same table with the curves.
+Figures from `signoff run` of every configuration on commit bd9b207, each of which ended SIGNOFF PASS, at tt and at the worst of its corners. Every row of signoff/fienrx.toml simulates the extracted core, followers and bias block with the sequencer's routed netlist (signoff labels a run with the sequencer's netlist "schematic", since that netlist has no layout of its own in that configuration); the macro's row simulates the extraction of the whole top cell, sequencer included. doc/datasheet.md gives the same table with the curves.
 
 | Row | Limit | tt | Worst | Corner | Source |
 |---|---|---|---|---|---|
-| Transimpedance, Cj 400 fF | at least 60 dBOhm | 64.4 | 62.8 | ff_hot | extracted core |
-| Bandwidth, Cj 400 fF | at least 500 MHz | 909 | 758 | ss_hot | extracted core |
-| Bandwidth at tt (stretch) | at least 800 MHz | 909 | | | extracted core |
-| Core alone to y, Cj 400 fF (core.toml) | at least 500 MHz | 964 | 836 | ff_hot | extracted core |
-| Input noise to 500 MHz | at most 300 nA | 147 | 172 | ff_hot | extracted core |
-| Overshoot, Cj 25 fF | at most 10% | 0.01 | 2.4 | ss_cold | extracted core |
-| Overshoot, Cj 400 fF | at most 10% | 1.9 | 5.7 | ss_cold | extracted core |
-| RGC phase margin, 25 and 400 fF | at least 45 deg | 79.1 | 79.1 | tt | schematic blocks with extracted wiring |
-| Feedback phase margin, 25 and 400 fF | at least 45 deg | 88.5 | 82.2 | ss_cold | schematic blocks with extracted wiring |
-| Supply current | at most 5 mA | 2.45 | | | extracted core |
-| Power-down current | at most 10 uA | | 1.82 | ff_hot | extracted core |
-| Release to ready | at most 200 ns | 182.0 | 182.3 | ss_cold | extracted core |
-| Release to out and ref within 5 mV | at most 200 ns | 164.1 | 165.8 | ff_hot | extracted core |
-| Ready after settling (project row) | at least 0 ns | 17.9 | 16.1 | ff_hot | extracted core |
-| out - ref while clamped (project row) | at most 5 mV | 0.11 | 0.14 | ff_hot | extracted core |
-| End of a 5 ns pd pulse to ready (project row) | at most 200 ns | 184.0 | 184.5 | ss_cold | extracted core |
-| End of a 5 ns pd pulse to settled (project row) | at most 200 ns | 166.5 | 166.5 | tt | extracted core |
-| PRBS7 bit errors, 127 bits at 1 Gb/s | 0 | 0 | 0 | every corner | extracted core |
-| Eye opening at the eye centre (project row) | at least 50% | 94.5 | 93.1 | ss_hot | extracted core |
-| Gain from vdd to out - ref at 10 MHz (project row) | at most 0.1 | 0.032 | 0.053 | ss_cold | extracted core |
-| Gain from vdd to out - ref at 100 MHz (project row) | at most 0.1 | 0.048 | 0.062 | ss_cold | extracted core |
-| Headroom, V_DS - V_DSAT (project row) | at least 50 mV | 364 | 102 | ss_cold | schematic blocks (operating point) |
-| Dark offset sigma, 30 samples (stretch) | at most 10 mV | 6.1 | | | extracted core |
-| Model bandwidth against the transistors | at most 15% | 1.5 | 2.6 | ss_cold | model against extracted core |
+| Transimpedance, Cj 400 fF | at least 60 dBOhm | 64.3 | 62.6 | ff_hot | extracted leaves |
+| Bandwidth, Cj 400 fF | at least 500 MHz | 908 | 760 | ff_hot | extracted leaves |
+| Bandwidth at tt (stretch) | at least 800 MHz | 908 | | | extracted leaves |
+| Whole macro, junction current to out - ref, Cj 400 fF (macro.toml) | at least 500 MHz | 922 | 766 | ss_hot | extracted macro |
+| Core alone to y, Cj 400 fF (core.toml) | at least 500 MHz | 957 | 810 | ff_hot | extracted core |
+| Follower alone into the LA input (sf_buffer.toml) | at least 3 GHz | 4.47 | 3.37 | ss_hot | extracted follower |
+| Bias lines settled after release (bias.toml) | at most 100 ns | 44.7 | 48.3 | ss_hot | extracted bias |
+| Input noise to 500 MHz | at most 300 nA | 144 | 167 | ff_hot | extracted leaves |
+| Overshoot, Cj 25 fF | at most 10% | 0.03 | 1.3 | ss_cold | extracted leaves |
+| Overshoot, Cj 400 fF | at most 10% | 0.7 | 4.6 | ss_cold | extracted leaves |
+| RGC phase margin, 25 and 400 fF | at least 45 deg | 79.4 | 79.4 | tt | schematic blocks with extracted wiring |
+| Feedback phase margin, 25 and 400 fF | at least 45 deg | 90.8 | 85.1 | ss_cold | schematic blocks with extracted wiring |
+| Replica RGC phase margin (project row) | at least 45 deg | 72.7 | 72.3 | ff_cold | schematic blocks with extracted wiring |
+| Replica feedback phase margin (project row) | at least 45 deg | 106.4 | 101.1 | ss_cold | schematic blocks with extracted wiring |
+| Supply current | at most 5 mA | 3.36 | | | extracted leaves |
+| ready high where the supply current is averaged (project row) | 1 | 1 | 1 | every corner | extracted leaves |
+| Power-down current, clock held low and high | at most 10 uA | | 2.59 | ff_hot | extracted leaves |
+| ready rose before the second power-down (project row) | 1 | 1 | 1 | every corner | extracted leaves |
+| Release to ready, worst clock phase | at most 200 ns | 169.9 | 170.2 | ss_hot | extracted leaves |
+| Release to ready, worst clock phase (project row) | at most 180 ns | 169.9 | 170.2 | ss_hot | extracted leaves |
+| Release to out and ref within 5 mV | at most 200 ns | 65.0 | 111.0 | ss_cold | extracted leaves |
+| Ready after settling (project row) | at least 5 ns | 105.0 | 59.1 | ss_cold | extracted leaves |
+| out - ref while clamped (project row) | at most 5 mV | 1.33 | 1.55 | ff_hot | extracted leaves |
+| Common-mode move from the clamp's opening (project row) | at most 20 mV | 1.33 | 2.52 | ff_cold | extracted leaves |
+| End of a 5 ns pd pulse to ready (project row) | at most 200 ns | 162.4 | 162.7 | ss_hot | extracted leaves |
+| End of a 5 ns pd pulse to settled (project row) | at most 200 ns | 133.1 | 145.3 | ss_hot | extracted leaves |
+| Ready after settling, pd pulse (project row) | at least 5 ns | 29.3 | 17.5 | ss_hot | extracted leaves |
+| out - ref while clamped, pd pulse (project row) | at most 5 mV | 0.62 | 0.79 | ss_hot | extracted leaves |
+| Common-mode move, pd pulse (project row) | at most 20 mV | 2.09 | 5.53 | ss_hot | extracted leaves |
+| PRBS7 bit errors, 127 bits at 1 Gb/s | 0 | 0 | 0 | every corner | extracted leaves |
+| Eye opening at the eye centre (project row) | at least 50% | 93.4 | 92.3 | ss_hot | extracted leaves |
+| Gain from vdd to out - ref at 10 MHz (project row) | at most 0.1 | 0.040 | 0.078 | ss_cold | extracted leaves |
+| Gain from vdd to out - ref at 100 MHz (project row) | at most 0.1 | 0.036 | 0.075 | ss_cold | extracted leaves |
+| Headroom, V_DS - V_DSAT (project row) | at least 50 mV | 364 | 100 | ss_cold | schematic blocks (operating point) |
+| Dark offset sigma, 30 samples (stretch) | at most 10 mV | 7.1 | | | extracted leaves |
+| Model bandwidth against the transistors | at most 15% | 2.6 | 3.1 | ss_hot | model against extracted leaves |
+| Model offset spread against the transistors' sigma (project row) | at most 10% | 0.76 | 0.76 | tt | model against extracted leaves |
 | Failures of the logic bench | 0 | 0 | | | sequencer RTL around the model |
 | Unknown outputs after reset | 0 | 0 | | | sequencer RTL around the model |
 | Setup slack at 100 MHz, 5% derate | at least 0 ns | | 2.40 | slow Liberty | routed sequencer |
 | Hold slack, 5% derate | at least 0 ns | | 0.21 | fast Liberty | routed sequencer |
 | Routing and DRC violations | 0 | | 0 | | routed sequencer |
 
-The dark offset sigma was 9.6 mV on the first cut's schematic and is 8.1 mV on the current schematic (`signoff sim signoff/fienrx.toml offset --corner tt --samples 30 --schematic`); the extracted core draws each finger unit's mismatch on its own, which gives 6.1 mV. The run took 810 s of wall time and 84 CPU minutes on 8 cores, the function bench up to 516 s a corner, the wake bench up to 267 s, and the model bench up to 218 s, most of it in the transistor wake-up that the fit needs (scripts/bench_times.py). The three planted faults of signoff/fienrx.toml were caught.
+The fienrx.toml run took 984 s of wall time for its rows and 117 s for its three faults on 8 cores. The function bench took up to 599 s a corner, the wake bench up to 348 s and the model bench up to 324 s, most of the model's in the transistor wake-up and the 30 offset samples that its fit needs (scripts/bench_times.py). The dark offset sigma is 7.1 mV on the extraction, which draws each finger unit's mismatch on its own.
 
 ## Behavioural model
 
@@ -134,7 +147,7 @@ The pictures are rendered from the GDS by layout/render.py (`make layout-png`).
 
 ## Crossings
 
-`make crossings` runs the op, ac, step, loop and psrr benches at 14 crossings of the ranges (fs and sf, slow process with low passives, fast process with high passives, at both supplies and temperatures) outside CI, and scripts/crossings_table.py writes doc/crossings.md from that run.
+`make crossings` runs the op, ac, step, loop and psrr benches at 14 crossings of the ranges (fs and sf, slow process with low passives, fast process with high passives, at both supplies and temperatures) outside CI, on the extracted core, followers and bias block, and scripts/crossings_table.py writes doc/crossings.md from that run. Its last run started on commit bd9b207 and wrote the table on 79c76e9, whose leaf scripts draw the same layouts (compared cell by cell); every row was met at every crossing.
 
 ## Use
 

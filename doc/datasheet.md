@@ -9,7 +9,7 @@ Every block is drawn, and the front end is delivered as one hard macro of 372 x 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | in | input | 0.55 to 0.66 V | Detector anode; photocurrent flows into the pin |
-| out | output | OUT_LEVELS, dark | Signal output into a PMOS-input limiting amplifier. While clamped it is cut from its follower and tied to the reference follower |
+| out | output | 0.18 to 0.85 V, dark | Signal output into a PMOS-input limiting amplifier. While clamped it is cut from its follower and tied to the reference follower |
 | ref | output | as out | Replica reference output |
 | iref | input | 0.67 to 0.80 V | 20 uA sourced into the pin from a reference that stays on; the pin floats to vdd in power-down |
 | clk | input | CMOS | 100 MHz clock |
@@ -33,34 +33,47 @@ The levels are those of the op bench at the five corners, dark.
 
 ## Performance
 
-The table gives each row at tt and at the worst of the five corners (tt; ss_cold at 1.62 V and -40 C; ss_hot at 1.62 V and 85 C; ff_cold at 1.98 V and -40 C; ff_hot at 1.98 V and 85 C; the slow corners with high and the fast with low passives). The figures come from `signoff run signoff/fienrx.toml` on commit 2b39f42, which ended SIGNOFF PASS, and the core's own row from `signoff run signoff/core.toml` in the CI run of commit 23445b4; the core has not changed since. The source column says what was simulated. Extracted core means the core's extraction with the buffers, the bias block and the sequencer's routed netlist as transistors.
+The table gives each row at tt and at the worst of its corners (tt; ss_cold at 1.62 V and -40 C; ss_hot at 1.62 V and 85 C; ff_cold at 1.98 V and -40 C; ff_hot at 1.98 V and 85 C; the slow corners with high and the fast with low passives). The figures come from `signoff run` of every configuration on commit bd9b207, each of which ended SIGNOFF PASS, and are those of the README. The source column says what was simulated: extracted leaves means the extracted core, followers and bias block with the sequencer's routed netlist as transistors, and extracted macro the extraction of the whole top cell.
 
 | Row | Limit | tt | Worst | Corner | Source |
 |---|---|---|---|---|---|
-| Transimpedance, Cj 400 fF | at least 60 dBOhm | 64.4 | 62.8 | ff_hot | extracted core |
-| Bandwidth, Cj 400 fF | at least 500 MHz | 909 | 758 | ss_hot | extracted core |
-| Bandwidth at tt (stretch) | at least 800 MHz | 909 | | | extracted core |
-| Core alone to y, Cj 400 fF (core.toml) | at least 500 MHz | 964 | 836 | ff_hot | extracted core |
-| Input noise to 500 MHz | at most 300 nA | 147 | 172 | ff_hot | extracted core |
-| Overshoot, Cj 25 fF | at most 10% | 0.01 | 2.4 | ss_cold | extracted core |
-| Overshoot, Cj 400 fF | at most 10% | 1.9 | 5.7 | ss_cold | extracted core |
-| RGC phase margin, 25 and 400 fF | at least 45 deg | 79.1 | 79.1 | tt | schematic blocks with extracted wiring |
-| Feedback phase margin, 25 and 400 fF | at least 45 deg | 88.5 | 82.2 | ss_cold | schematic blocks with extracted wiring |
-| Supply current | at most 5 mA | 2.45 | | | extracted core |
-| Power-down current | at most 10 uA | | 1.82 | ff_hot | extracted core |
-| Release to ready | at most 200 ns | 182.0 | 182.3 | ss_cold | extracted core |
-| Release to out and ref within 5 mV | at most 200 ns | 164.1 | 165.8 | ff_hot | extracted core |
-| Ready after settling (project row) | at least 0 ns | 17.9 | 16.1 | ff_hot | extracted core |
-| out - ref while clamped (project row) | at most 5 mV | 0.11 | 0.14 | ff_hot | extracted core |
-| End of a 5 ns pd pulse to ready (project row) | at most 200 ns | 184.0 | 184.5 | ss_cold | extracted core |
-| End of a 5 ns pd pulse to settled (project row) | at most 200 ns | 166.5 | 166.5 | tt | extracted core |
-| PRBS7 bit errors, 127 bits at 1 Gb/s | 0 | 0 | 0 | every corner | extracted core |
-| Eye opening at the eye centre (project row) | at least 50% | 94.5 | 93.1 | ss_hot | extracted core |
-| Gain from vdd to out - ref at 10 MHz (project row) | at most 0.1 | 0.032 | 0.053 | ss_cold | extracted core |
-| Gain from vdd to out - ref at 100 MHz (project row) | at most 0.1 | 0.048 | 0.062 | ss_cold | extracted core |
-| Headroom, V_DS - V_DSAT (project row) | at least 50 mV | 364 | 102 | ss_cold | schematic blocks (operating point) |
-| Dark offset sigma, 30 samples (stretch) | at most 10 mV | 6.1 | | | extracted core |
-| Model bandwidth against the transistors | at most 15% | 1.5 | 2.6 | ss_cold | model against extracted core |
+| Transimpedance, Cj 400 fF | at least 60 dBOhm | 64.3 | 62.6 | ff_hot | extracted leaves |
+| Bandwidth, Cj 400 fF | at least 500 MHz | 908 | 760 | ff_hot | extracted leaves |
+| Bandwidth at tt (stretch) | at least 800 MHz | 908 | | | extracted leaves |
+| Whole macro, junction current to out - ref, Cj 400 fF (macro.toml) | at least 500 MHz | 922 | 766 | ss_hot | extracted macro |
+| Core alone to y, Cj 400 fF (core.toml) | at least 500 MHz | 957 | 810 | ff_hot | extracted core |
+| Follower alone into the LA input (sf_buffer.toml) | at least 3 GHz | 4.47 | 3.37 | ss_hot | extracted follower |
+| Bias lines settled after release (bias.toml) | at most 100 ns | 44.7 | 48.3 | ss_hot | extracted bias |
+| Input noise to 500 MHz | at most 300 nA | 144 | 167 | ff_hot | extracted leaves |
+| Overshoot, Cj 25 fF | at most 10% | 0.03 | 1.3 | ss_cold | extracted leaves |
+| Overshoot, Cj 400 fF | at most 10% | 0.7 | 4.6 | ss_cold | extracted leaves |
+| RGC phase margin, 25 and 400 fF | at least 45 deg | 79.4 | 79.4 | tt | schematic blocks with extracted wiring |
+| Feedback phase margin, 25 and 400 fF | at least 45 deg | 90.8 | 85.1 | ss_cold | schematic blocks with extracted wiring |
+| Replica RGC phase margin (project row) | at least 45 deg | 72.7 | 72.3 | ff_cold | schematic blocks with extracted wiring |
+| Replica feedback phase margin (project row) | at least 45 deg | 106.4 | 101.1 | ss_cold | schematic blocks with extracted wiring |
+| Supply current | at most 5 mA | 3.36 | | | extracted leaves |
+| ready high where the supply current is averaged (project row) | 1 | 1 | 1 | every corner | extracted leaves |
+| Power-down current, clock held low and high | at most 10 uA | | 2.59 | ff_hot | extracted leaves |
+| ready rose before the second power-down (project row) | 1 | 1 | 1 | every corner | extracted leaves |
+| Release to ready, worst clock phase | at most 200 ns | 169.9 | 170.2 | ss_hot | extracted leaves |
+| Release to ready, worst clock phase (project row) | at most 180 ns | 169.9 | 170.2 | ss_hot | extracted leaves |
+| Release to out and ref within 5 mV | at most 200 ns | 65.0 | 111.0 | ss_cold | extracted leaves |
+| Ready after settling (project row) | at least 5 ns | 105.0 | 59.1 | ss_cold | extracted leaves |
+| out - ref while clamped (project row) | at most 5 mV | 1.33 | 1.55 | ff_hot | extracted leaves |
+| Common-mode move from the clamp's opening (project row) | at most 20 mV | 1.33 | 2.52 | ff_cold | extracted leaves |
+| End of a 5 ns pd pulse to ready (project row) | at most 200 ns | 162.4 | 162.7 | ss_hot | extracted leaves |
+| End of a 5 ns pd pulse to settled (project row) | at most 200 ns | 133.1 | 145.3 | ss_hot | extracted leaves |
+| Ready after settling, pd pulse (project row) | at least 5 ns | 29.3 | 17.5 | ss_hot | extracted leaves |
+| out - ref while clamped, pd pulse (project row) | at most 5 mV | 0.62 | 0.79 | ss_hot | extracted leaves |
+| Common-mode move, pd pulse (project row) | at most 20 mV | 2.09 | 5.53 | ss_hot | extracted leaves |
+| PRBS7 bit errors, 127 bits at 1 Gb/s | 0 | 0 | 0 | every corner | extracted leaves |
+| Eye opening at the eye centre (project row) | at least 50% | 93.4 | 92.3 | ss_hot | extracted leaves |
+| Gain from vdd to out - ref at 10 MHz (project row) | at most 0.1 | 0.040 | 0.078 | ss_cold | extracted leaves |
+| Gain from vdd to out - ref at 100 MHz (project row) | at most 0.1 | 0.036 | 0.075 | ss_cold | extracted leaves |
+| Headroom, V_DS - V_DSAT (project row) | at least 50 mV | 364 | 100 | ss_cold | schematic blocks (operating point) |
+| Dark offset sigma, 30 samples (stretch) | at most 10 mV | 7.1 | | | extracted leaves |
+| Model bandwidth against the transistors | at most 15% | 2.6 | 3.1 | ss_hot | model against extracted leaves |
+| Model offset spread against the transistors' sigma (project row) | at most 10% | 0.76 | 0.76 | tt | model against extracted leaves |
 | Failures of the logic bench | 0 | 0 | | | sequencer RTL around the model |
 | Unknown outputs after reset | 0 | 0 | | | sequencer RTL around the model |
 | Setup slack at 100 MHz, 5% derate | at least 0 ns | | 2.40 | slow Liberty | routed sequencer |
@@ -105,7 +118,7 @@ doc/photocurrent.md gives the rows of the ac, noise, step, op, psrr and loop ben
 
 ## Behavioural model
 
-model/fienrx_model.sv is a real-number model of the front end for chip simulation in Icarus: the sequencer's RTL and model/front_end_model.sv with the detector branch, the amplifier's input resistance and two poles, the transimpedance, the input noise, the dark levels of out and ref, and the wake-up. Its parameters are written per corner by scripts/model_fit.py from transistor runs of the extracted core into fienrx_params.svh, which the model includes (compile with `-I` on its folder). The model's bandwidth lies within MODEL_BW of the transistors' at every corner at 400 fF (the model bench in the run of RUN_COMMIT; the row allows 15%). At 25 fF and tt it gave 898 MHz against the transistors' 858 MHz, 4.7% fast, on the circuits of commit 38a98b5 (not rerun since), because the input stage's inductive input impedance, which lifts the transistors' bandwidth at 400 fF, is not in the model (doc/failures/model-pole-fit.rst). The model holds both outputs at the power-down level while pd is high; from the release ref settles exponentially with out tied to it, and once the clamp opens out settles to its own dark level, with the time constants that put them within 5 mV when the transistors got there. Each seed draws a dark offset of out with the sigma of 30 mismatch samples of the transistors at the same corner. It knows nothing of the supply, the well or the photocurrent's effect on the bias.
+model/fienrx_model.sv is a real-number model of the front end for chip simulation in Icarus: the sequencer's RTL and model/front_end_model.sv with the detector branch, the amplifier's input resistance and two poles, the transimpedance, the input noise, the dark levels of out and ref, and the wake-up. Its parameters are written per corner by scripts/model_fit.py from transistor runs of the extracted leaves into fienrx_params.svh, which the model includes (compile with `-I` on its folder). The model's bandwidth lies within 3.1% of the transistors' at every corner at 400 fF (the model bench in the run of commit bd9b207; the row allows 15%). At 25 fF and tt it gave 898 MHz against the transistors' 858 MHz, 4.7% fast, on the circuits of commit 38a98b5 (not rerun since), because the input stage's inductive input impedance, which lifts the transistors' bandwidth at 400 fF, is not in the model (doc/failures/model-pole-fit.rst). The model holds both outputs at the power-down level while pd is high; from the release ref settles exponentially with out tied to it, and once the clamp opens out settles to its own dark level, with the time constants that put them within 5 mV when the transistors got there. Each seed draws a dark offset of out with the sigma of 30 mismatch samples of the transistors at the same corner. It knows nothing of the supply, the well or the photocurrent's effect on the bias.
 
 ## Integration rules
 
