@@ -367,7 +367,7 @@ def draw_wake(path, run, trace, revision):
     logic.plot(nanoseconds, levels["pd"], label="pd", linewidth=1.0)
     logic.plot(nanoseconds, levels["ready"], label="ready", linewidth=1.0)
     logic.set_ylabel("Level (V)")
-    logic.set_title("Supply ramp to 100 ns, release at 300 ns, 5 ns pd pulse, tt")
+    logic.set_title("Supply ramp to 100 ns, release at 302.5 ns, 5 ns pd pulse, tt")
     logic.legend(fontsize=8, loc="center right")
     logic.grid(True, linewidth=0.3)
     outputs.plot(nanoseconds, levels["out"], label="out", linewidth=1.0)

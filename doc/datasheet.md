@@ -26,7 +26,7 @@ The levels are those of the op bench at the five corners, dark.
 | Supply | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
 | Detector junction capacitance | 25 to 400 fF |
-| Average photocurrent | 0 to 55 uA, swept at tt, ss_cold and ss_hot |
+| Average photocurrent | 0 to 20 uA, swept at tt, ss_cold and ss_hot |
 | Reference current | 20 uA into iref |
 | Clock | 100 MHz |
 | Load on out and ref | one side of a PMOS-input pair (pfet_01v8, 10/0.15 um) and 30 fF of wiring each |
@@ -84,9 +84,9 @@ Rows marked "project row" are the project's own additions to the specification's
 
 ## Curves
 
-The curves come from `make datasheet-runs` on commit 54d8f2f and `make datasheet-plots` (scripts/datasheet_plots.py) on commit cdf2c9d, which changed only documents and bench_times, with the extracted core. Each picture names its run in its corner.
+The curves come from `make datasheet-runs` and `make datasheet-plots` (scripts/datasheet_plots.py) on commit 3309519, whose circuits are those of the results above, with the extracted leaves. Each picture names its run in its corner.
 
-Transimpedance from the junction current to out at the five corners, Cj 400 fF. At tt it falls by 1.3% from 1 kHz to 10 MHz (1662 to 1640 Ohm) and stays within 4% of its 1 kHz value up to 300 MHz.
+Transimpedance from the junction current to out at the five corners, Cj 400 fF.
 
 ![Transimpedance against frequency](transimpedance.png)
 
@@ -98,13 +98,13 @@ Eye of out - ref for PRBS7 at 1 Gb/s, with 40 uA for a one and 0 for a zero, at 
 
 ![Eye at 1 Gb/s](eye.png)
 
-Power-up and wake-up at tt: the supply ramps to 100 ns with pd high, pd falls at 300 ns, and a 5 ns pd pulse follows the first wake-up. While the clamp is on, out and ref are cut from their followers and tied together, so they hold their power-down level. After the supply ramp the outputs have not yet been driven and keep what the ramp left on them (0.44 V here); after a period awake they fall close to 0 V.
+Power-up and wake-up at tt: the supply ramps to 100 ns with pd high, pd falls at 302.5 ns, just after a clock edge, and a 5 ns pd pulse follows the first wake-up. In power-down both outputs are held at vss. From the release ref follows its own follower, and out is tied to the reference follower while the clamp is on, so both reach the dark level together and out moves only by the dark offset when the clamp opens.
 
 ![Wake-up](wake.png)
 
 ## Supply rejection
 
-The gain from vdd to out - ref stays below 0.1 up to 100 MHz at every corner when the detector's n-well sits on a clean node (project rows supply_rejection_10m and supply_rejection_100m). Above that it rises, through 0.1 between 160 MHz (ss_cold) and 370 MHz (ff_hot) and to 0.3 to 1.0 at 1 GHz, where the clock's harmonics lie. With the detector's well on vdd, the well's capacitance couples the ripple straight into in, and the gain passes 0.1 between 11 and 20 MHz and reaches 2.3 to 3.7 at 1 GHz. The dashed curves below are for the well on vdd. The figures come from the psrr runs of `make datasheet-runs` on commit 54d8f2f.
+The gain from vdd to out - ref stays below 0.1 up to 100 MHz at every corner when the detector's n-well sits on a clean node (project rows supply_rejection_10m and supply_rejection_100m, 0.078 and 0.075 at worst, ss_cold). Above that it rises, where the clock's harmonics lie. With the detector's well on vdd, the well's capacitance couples the ripple straight into in, and the gain passes 0.1 near 10 MHz. The dashed curves below are for the well on vdd, from the psrr runs of `make datasheet-runs` on commit 3309519.
 
 ![Supply rejection against frequency](supply_rejection.png)
 
@@ -112,7 +112,7 @@ The gain from vdd to out - ref stays below 0.1 up to 100 MHz at every corner whe
 
 The input stage carries the bleed current (about 160 uA) less the average photocurrent, so the bandwidth falls as the average photocurrent grows, and the input stage turns off near the bleed current. The average photocurrent also pulls out below ref by the transimpedance times the current, about 100 mV at 60 uA, and at ss_cold, where the dark level is lowest, out's follower sink then leaves saturation. The supply rejection degrades with the photocurrent as well.
 
-doc/photocurrent.md gives the rows of the ac, noise, step, op, psrr and loop benches at tt, ss_cold and ss_hot from 0 to 150 uA. Every row holds up to 120 uA at tt and 80 uA at ss_hot, where the bandwidth is the first row to fail, and up to 40 uA at ss_cold, where the headroom of out's follower sink fails at 60 uA. Finer op and psrr runs at ss_cold (`signoff sim signoff/fienrx.toml op psrr --corner ss_cold --at iph=40u,45u,50u,55u,60u` on commit cdf2c9d) put the headroom at 53 mV at 55 uA and 44 mV at 60 uA, with the supply gain at 0.087 and 0.094 at 10 MHz, so every row holds to 55 uA at each corner swept.
+doc/photocurrent.md gives the rows of the ac, noise, step, op, psrr and loop benches at tt, ss_cold and ss_hot from 0 to 150 uA (`make datasheet-runs` on commit 3309519). Every row holds up to 120 uA at tt and 80 uA at ss_hot, where the bandwidth is the first row to fail, and up to 20 uA at ss_cold, where the headroom of out's follower sink and the supply rejection at 10 MHz fail at 40 uA. The range at ss_cold was 55 uA before the follower's sink was widened to 670 uA for its 3 GHz bandwidth; no finer sweep between 20 and 40 uA was run.
 
 ![Transimpedance and bandwidth against average photocurrent](photocurrent.png)
 
