@@ -84,7 +84,7 @@ Rows marked "project row" are the project's own additions to the specification's
 
 ## Curves
 
-The curves come from `make datasheet-runs` and `make datasheet-plots` (scripts/datasheet_plots.py) on commit 3309519, whose circuits are those of the results above, with the extracted leaves. Each picture names its run in its corner.
+The curves come from `make datasheet-runs` on commit 3309519, whose circuits are those of the results above, with the extracted leaves, and `make datasheet-plots` (scripts/datasheet_plots.py) on the commit after it, which changed only documents and the wake plot's title. Each picture names its run in its corner.
 
 Transimpedance from the junction current to out at the five corners, Cj 400 fF.
 
