@@ -123,7 +123,7 @@ Each leaf is drawn by a short Magic script under layout/ that places the kit's d
 |---|---|---|---|
 | core | signoff/core.toml | core_bandwidth, junction current to y, Cj 400 fF, at least 500 MHz | 108 x 149 um |
 | sf_buffer | signoff/sf_buffer.toml | follower_bandwidth, in to out into the LA input, at least 3 GHz | 32 x 43 um |
-| bias | signoff/bias.toml | bias_settle, release to nb and vcore - pb within 1% for good, at most 100 ns | 94 x 167 um |
+| bias | signoff/bias.toml | bias_settle, release to nb and vcore - pb within 1% for good, at most 100 ns | 94 x 180 um |
 
 In the core, main and replica devices of M2, M3, M5 and M6 share rows of 15 units with the replica's at positions 5, 8 and 11 and a dummy at each end, and the resistor pairs are arrays of unit strips with the main's between the replica's. M1 and its replica sit in one deep n-well, each in its own p-well (M1R's a quarter of M1's), and the deep n-well is fed from vcore through a 21 kOhm and 0.5 pF filter. The metal3 trunks run over the rows' centre line, the replica's narrow ones in the middle between two vss shields. The extraction puts 52 fF of wiring on in, 80 fF on x and 48 fF on y; the replica's inr, xr, yraw and g1r carry 0.57, 0.36, 0.40 and 0.35 of the main's wiring, and g1 couples 2.6 fF to g1r (all from `signoff extract signoff/core.toml core` on commit e90be97). A quarter cannot be reached while the replica's units span half of each row. The replica tracks the main to 471 MHz at tt (inr to yraw), against 995 MHz for the main.
 
@@ -137,7 +137,7 @@ Every cut and strap that carries a branch current is sized from that current at 
 
 ## Macro
 
-layout/fienrx.tcl draws the top cell fienrx, 372 x 380 um (0.141 mm2). The signal runs left to right: in enters on the left edge, over the core's left part on metal4, and out and ref leave the followers on the right edge. The bias block sits above the core's supply end, the two followers are stacked on the right with the reference one above, and the sequencer's routed GDS from the flow sits in the bottom right corner, farthest from in, inside an n-well ring on vdd. The core has a p+ ring on vss. Between the core and the blocks above it, nets run on metal4 tracks and reach their pins on metal3 drops, so only a track and a drop of one net ever meet. Analog vss runs along the bottom edge, and the sequencer's ground reaches the vss pin on its own lead, so the two meet only at the pin. Beside the core, 80 nfet_01v8 units of 4 x 8/4 um give 80 pF of decoupling from vdd to vss, which the function and wake benches take from circuits/fienrx.sp instead of a bench capacitor. The flow's pin shapes carry no metal under their labels, so the top paints metal3 over each of them.
+layout/fienrx.tcl draws the top cell fienrx, 372 x 392 um (0.146 mm2). The signal runs left to right: in enters on the left edge, over the core's left part on metal4, and out and ref leave the followers on the right edge. The bias block sits above the core's supply end, the two followers are stacked on the right with the reference one above, and the sequencer's routed GDS from the flow sits in the bottom right corner, farthest from in, inside an n-well ring on vdd. The core has a p+ ring on vss. Between the core and the blocks above it, nets run on metal4 tracks and reach their pins on metal3 drops, so only a track and a drop of one net ever meet. Analog vss runs along the bottom edge, and the sequencer's ground reaches the vss pin on its own lead, so the two meet only at the pin. Beside the core, 80 nfet_01v8 units of 4 x 8/4 um give 80 pF of decoupling from vdd to vss, which the function and wake benches take from circuits/fienrx.sp instead of a bench capacitor. The flow's pin shapes carry no metal under their labels, so the top paints metal3 over each of them.
 
 ![Whole macro](doc/macro_layout.png)
 
