@@ -8,17 +8,11 @@ MACRO_LEAVES := core sf_buffer bias
 .PHONY: macro
 
 macro: $(LAYOUT_BUILD)/fienrx.mag $(MACRO_BUILD)/fienrx.sp
+	@test -s $(LAYOUT_BUILD)/fienrx.lef || { echo "layout: no fienrx.lef in $(LAYOUT_BUILD)" >&2; exit 1; }
 
-# The top is drawn over the leaves' saved cells and the sequencer's routed GDS, and writes the
-# macro's GDS and LEF beside its .mag.
-$(LAYOUT_BUILD)/fienrx.mag: layout/fienrx.tcl layout/draw.tcl $(foreach cell,$(MACRO_LEAVES),$(LAYOUT_BUILD)/$(cell).mag) \
-		$(SEQUENCER_BUILD)/sequencer.sp
-	@mkdir -p $(LAYOUT_BUILD)
-	cd layout && $(LAYOUT_MAGIC) fienrx.tcl > ../$(LAYOUT_BUILD)/fienrx.log 2>&1 < /dev/null
-	@grep '^DRC errors: ' $(LAYOUT_BUILD)/fienrx.log || \
-		{ tail -20 $(LAYOUT_BUILD)/fienrx.log; echo "layout: fienrx.tcl stopped early, see $(LAYOUT_BUILD)/fienrx.log" >&2; exit 1; }
-	@test -s $@ && test -s $(LAYOUT_BUILD)/fienrx.gds && test -s $(LAYOUT_BUILD)/fienrx.lef || \
-		{ echo "layout: no fienrx.mag, .gds or .lef in $(LAYOUT_BUILD)" >&2; exit 1; }
+# The top is drawn by the leaves' rule over their saved cells and the sequencer's routed GDS, and
+# writes the macro's LEF beside its GDS.
+$(LAYOUT_BUILD)/fienrx.mag: $(foreach cell,$(MACRO_LEAVES),$(LAYOUT_BUILD)/$(cell).mag) $(SEQUENCER_BUILD)/sequencer.sp
 
 # The whole macro's schematic for LVS: every block's subcircuit and the sequencer's routed netlist
 # in one file, since the blocks include each other by relative paths.
