@@ -30,7 +30,7 @@ set decaprows 10
 # BRANCH CURRENTS
 # uA at ff_hot from the op bench. vdd and analog vss carry the header's current, both followers'
 # and the sequencer's, which the header's share of 1.65 covers.
-array set current {xrgc.xm1 166.3 xbias.xmh 2478.3 xbuffer.xm7 723.1 xbias.xmn1 171.2 xbias.xmn2 173.1}
+array set current {xrgc.xm1 166.3 xbias.xmh 2478.3 xbuffer.xm7 723.1}
 set supplyshare 1.65
 
 # SEQUENCER
