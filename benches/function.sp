@@ -7,6 +7,7 @@ Fienrx wake-up and 1 Gb/s PRBS7 pattern
 .include prbs7.sp
 
 .param cj=400f
+.param cancel_mode=0
 
 * SUPPLY AND PACKAGE
 Vsupply supply 0 {vdd}
@@ -25,9 +26,12 @@ Vclk clk_source 0 pulse(0 {vdd} 2n 200p 200p 4.8n 10n)
 Vpd pd_source 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
 Xclk_buffer clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 Xpd_buffer pd_source 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
+Vcancel cancel_source 0 {cancel_mode*vdd}
+Xcancel_buffer cancel_source 0 0 vdd vdd cancel sky130_fd_sc_hd__buf_2
 
 Xdetector in junction vdd detector
-Xdut in out ref iref clk pd ready vdd 0 fienrx
+Xdut in out ref iref clk pd cancel ready rssi vdd 0 fienrx
+Rrssi rssi 0 20k
 Xla out vdd la_input
 Xla_ref ref vdd la_input
 

@@ -6,6 +6,7 @@ Fienrx supply current in power-down, clock held
 .include reference.sp
 
 .param cj=400f
+.param cancel_mode=0
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
 
@@ -18,9 +19,12 @@ Vclk_high clk_source clk_run pwl(0 0 700n 0 700.2n {vdd})
 Vpd pd_source 0 pwl(0 {vdd} 200n {vdd} 200.2n 0 420n 0 420.2n {vdd})
 Xclk_buffer clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 Xpd_buffer pd_source 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
+Vcancel cancel_source 0 {cancel_mode*vdd}
+Xcancel_buffer cancel_source 0 0 vdd vdd cancel sky130_fd_sc_hd__buf_2
 
 Xdetector in junction vdd detector
-Xdut in out ref iref clk pd ready vdd 0 fienrx
+Xdut in out ref iref clk pd cancel ready rssi vdd 0 fienrx
+Rrssi rssi 0 20k
 Xla out vdd la_input
 Xla_ref ref vdd la_input
 

@@ -6,6 +6,8 @@ Fienrx supply current, awake and dark
 .include reference.sp
 
 .param cj=400f
+.param cancel_mode=0
+.param iph=0
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
 
@@ -17,9 +19,13 @@ Vclk clk_source 0 pulse(0 {vdd} 2n 200p 200p 4.8n 10n)
 Vpd pd_source 0 pwl(0 {vdd} 50n {vdd} 50.2n 0)
 Xclk_buffer clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 Xpd_buffer pd_source 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
+Vcancel cancel_source 0 {cancel_mode*vdd}
+Xcancel_buffer cancel_source 0 0 vdd vdd cancel sky130_fd_sc_hd__buf_2
 
 Xdetector in junction vdd detector
-Xdut in out ref iref clk pd ready vdd 0 fienrx
+Ij vdd junction dc {iph}
+Xdut in out ref iref clk pd cancel ready rssi vdd 0 fienrx
+Rrssi rssi 0 20k
 Xla out vdd la_input
 Xla_ref ref vdd la_input
 

@@ -6,6 +6,8 @@ Fienrx wake-up from power-down, then a 5 ns pd pulse
 .include reference.sp
 
 .param cj=400f
+.param cancel_mode=0
+.param iph=0
 .param t_release=302.5n
 .param t_pulse=525n
 
@@ -30,9 +32,13 @@ Vpd pd_source 0 pwl(0 0 100n {vdd} {t_release} {vdd} {t_release+200p} 0 {t_pulse
 + {t_pulse+5n} {vdd} {t_pulse+5.2n} 0)
 Xclk_buffer clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 Xpd_buffer pd_source 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
+Vcancel cancel_source 0 {cancel_mode*vdd}
+Xcancel_buffer cancel_source 0 0 vdd vdd cancel sky130_fd_sc_hd__buf_2
 
 Xdetector in junction vdd detector
-Xdut in out ref iref clk pd ready vdd 0 fienrx
+Ij vdd junction dc {iph}
+Xdut in out ref iref clk pd cancel ready rssi vdd 0 fienrx
+Rrssi rssi 0 20k
 Xla out vdd la_input
 Xla_ref ref vdd la_input
 

@@ -2,7 +2,7 @@
 
 MACRO_BUILD := build/macro
 MACRO_CIRCUITS := circuits/rgc.sp circuits/tia_stage.sp circuits/replica.sp circuits/core.sp \
-	circuits/sf_buffer.sp circuits/bias.sp circuits/fienrx.sp
+	circuits/sf_buffer.sp circuits/bias.sp circuits/cancel.sp circuits/fienrx.sp
 MACRO_LEAVES := core sf_buffer bias
 
 .PHONY: macro

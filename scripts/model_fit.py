@@ -177,7 +177,8 @@ Vpd pd_source 0 pwl(0 {{vdd}} {first_release} {{vdd}} {first_release + 200e-12} 
 Xclk_buffer clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 Xpd_buffer pd_source 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
 Xdetector in junction vdd detector
-Xdut in out ref iref clk pd ready vdd 0 fienrx
+Xdut in out ref iref clk pd 0 ready rssi vdd 0 fienrx
+Rrssi rssi 0 20k
 Xla out vdd la_input
 Xla_ref ref vdd la_input
 
