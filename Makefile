@@ -54,5 +54,11 @@ characterise: all
 benches/prbs7.sp: scripts/prbs_pwl.py
 	python3 scripts/prbs_pwl.py --start 300e-9 > $@
 
+benches/prbs7_mean.sp: scripts/prbs_pwl.py
+	python3 scripts/prbs_pwl.py --start 20e-9 --idle mean > $@
+
+benches/prbs7_wake.sp: scripts/prbs_pwl.py
+	python3 scripts/prbs_pwl.py --start 10e-9 --bits 400 --idle mean > $@
+
 clean:
 	rm -rf build

@@ -15,18 +15,22 @@ Fienrx operating point and headroom
 * the same.
 .param cj=400f
 .param iph=0
+.param cancel_mode=0
 vdd vdd 0 {vdd}
 vpd pd 0 0
 vfast fast 0 0
 vfast_n fast_n vdd 0
 vclamp clamp 0 0
 vclamp_n clamp_n vdd 0
+vcancel cancel 0 {cancel_mode*vdd}
 Xreference iref vdd vdd reference
 Xdetector in junction vdd detector
 Ij vdd junction dc {iph}
 Xrgc in in x pbb vcore 0 rgc
 Xtia x x y pb vcore 0 tia_stage
 Xreplica inr inr xr xr yr pb pbb vcore 0 replica
+Xcancel in y yr control control cancel rssi fast fast_n clamp pd nb vcore vdd 0 cancel
+Rrssi rssi 0 20k
 Xbuffer y out nb clamp clamp_n ref_follower out_follower pd vdd 0 sf_buffer_named
 Xbuffer_ref yr ref nb 0 vdd ref_follower ref_follower pd vdd 0 sf_buffer_named
 Xbias iref pd fast fast_n nb pb pbb vcore vdd 0 bias_named
@@ -37,7 +41,7 @@ Xla_ref ref vdd la_input
 .control
 op
 let headroom = 10
-foreach device xrgc.xm1.msky130_fd_pr__nfet_01v8_lvt xrgc.xm2.msky130_fd_pr__nfet_01v8_lvt xrgc.xm3.msky130_fd_pr__pfet_01v8_lvt xtia.xm5.msky130_fd_pr__pfet_01v8_lvt xtia.xm6.msky130_fd_pr__pfet_01v8_lvt xreplica.xm1.msky130_fd_pr__nfet_01v8_lvt xreplica.xm2.msky130_fd_pr__nfet_01v8_lvt xreplica.xm3.msky130_fd_pr__pfet_01v8_lvt xreplica.xm5.msky130_fd_pr__pfet_01v8_lvt xreplica.xm6.msky130_fd_pr__pfet_01v8_lvt xbuffer.xm7.msky130_fd_pr__nfet_01v8_lvt xbuffer.xm8.msky130_fd_pr__nfet_01v8 xbuffer_ref.xm7.msky130_fd_pr__nfet_01v8_lvt xbuffer_ref.xm8.msky130_fd_pr__nfet_01v8 xbias.xmn1.msky130_fd_pr__nfet_01v8 xbias.xmn2.msky130_fd_pr__nfet_01v8
+foreach device xrgc.xm1.msky130_fd_pr__nfet_01v8_lvt xrgc.xm2.msky130_fd_pr__nfet_01v8_lvt xrgc.xm3.msky130_fd_pr__pfet_01v8_lvt xtia.xm5.msky130_fd_pr__pfet_01v8_lvt xtia.xm6.msky130_fd_pr__pfet_01v8_lvt xreplica.xm1.msky130_fd_pr__nfet_01v8_lvt xreplica.xm2.msky130_fd_pr__nfet_01v8_lvt xreplica.xm3.msky130_fd_pr__pfet_01v8_lvt xreplica.xm5.msky130_fd_pr__pfet_01v8_lvt xreplica.xm6.msky130_fd_pr__pfet_01v8_lvt xbuffer.xm7.msky130_fd_pr__nfet_01v8_lvt xbuffer.xm8.msky130_fd_pr__nfet_01v8 xbuffer_ref.xm7.msky130_fd_pr__nfet_01v8_lvt xbuffer_ref.xm8.msky130_fd_pr__nfet_01v8 xbias.xmn1.msky130_fd_pr__nfet_01v8 xbias.xmn2.msky130_fd_pr__nfet_01v8 xcancel.xmz.msky130_fd_pr__nfet_01v8
   let vds = abs(@m.{$device}[vds])
   let vdsat = abs(@m.{$device}[vdsat])
   let margin = vds - vdsat
@@ -61,6 +65,16 @@ let rp_na = abs(v(xdetector.vp) - v(xdetector.blocked))/100e3*1e9
 echo "detector Rp current $&rp_na nA"
 let iref_ua = abs(@m.xbias.xmd.msky130_fd_pr__nfet_01v8[id])*1e6
 echo "reference current $&iref_ua uA at iref $&v(iref) V"
+
+* CANCELLATION
+let rf_drop_mv = abs(v(x) - v(y))*1e3
+let sink_ua = abs(@m.xcancel.xmz.msky130_fd_pr__nfet_01v8[id])*1e6
+let rssi_ua = v(rssi)/20e3*1e6
+let rssi_error_ua = abs(rssi_ua - @ij[dc]*1e5)
+echo "cancellation: control $&v(control) V, sink $&sink_ua uA"
 echo "headroom_mv = $&headroom_mv"
+echo "rf_drop_mv = $&rf_drop_mv"
+echo "rssi_ua = $&rssi_ua"
+echo "rssi_error_ua = $&rssi_error_ua"
 .endc
 .end

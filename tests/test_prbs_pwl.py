@@ -51,6 +51,18 @@ class Waveform(unittest.TestCase):
         self.assertIn("Vpattern pattern 0 pwl(", text)
         self.assertEqual(text.count(" 4e-05"), text.split("Vpattern")[1].count(" 1"))
 
+    def test_idle_at_the_mean(self):
+        points = prbs_pwl.pwl_points([1, 1, 0], start=1e-9, period=1e-9, edge=1e-10, high=3.0, idle=2.0)
+        self.assertEqual(points[0], (0.0, 2.0))
+        self.assertEqual(points[1], (1e-9, 2.0))
+        self.assertEqual(points[2][1], 3.0)
+        self.assertEqual(points[-1][1], 2.0)
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output):
+            self.assertEqual(prbs_pwl.main(["--start", "2e-8", "--idle", "mean"]), 0)
+        first = output.getvalue().split("Ij vdd junction pwl(")[1].split()[1:3]
+        self.assertEqual(first, ["0", "2.01575e-05"])
+
 
 class BadInput(unittest.TestCase):
     def rejects(self, argv):
@@ -70,6 +82,9 @@ class BadInput(unittest.TestCase):
 
     def test_no_bits(self):
         self.rejects(["--start", "1e-9", "--bits", "0"])
+
+    def test_unknown_idle(self):
+        self.rejects(["--start", "1e-9", "--idle", "high"])
 
     def test_edge_too_long(self):
         self.rejects(["--start", "1e-9", "--edge", "6e-10"])
