@@ -14,6 +14,7 @@ include mk/cj_sweep.mk
 include mk/datasheet.mk
 include mk/density.mk
 include mk/macro.mk
+include mk/macro_wake.mk
 
 # TESTS
 
@@ -27,6 +28,7 @@ test: check-sequencer check-layout check-density
 	python3 tests/test_datasheet_plots.py
 	python3 tests/test_check_density.py
 	python3 tests/test_macro_ac.py
+	python3 tests/test_macro_wake_table.py
 	yosys -q -p 'read_verilog macro/fienrx.v; hierarchy -top fienrx'
 
 check: all test signoff
