@@ -42,7 +42,8 @@ def render(config, corners, rows, benches, results, run, commit):
     lines = ["# Wake-up of the whole extracted macro", ""]
     lines.append("We run the %s bench on the flat netlist of the whole macro from `signoff extract signoff/macro.toml "
                  "fienrx`, with the top's wiring and the sequencer's routed cells, at %d corners, and %s. signoff labels "
-                 "these runs %s." % (" and ".join(benches), len(corners), outcome, " and ".join(netlists)))
+                 "these runs %s, since the configuration includes that netlist as it is."
+                 % (" and ".join(benches), len(corners), outcome, " and ".join(netlists)))
     lines.append("")
     lines += ["The configuration (%s) includes none of the locked limits and lies outside signoff/, so CI never "
               "runs it." % config, ""]
