@@ -5,7 +5,7 @@ import sys
 import tomllib
 
 from crossings_table import (ROOT, TableError, commit_text, describe, judge, limit_text, read_config, read_report,
-                             read_values, unit_suffix)
+                             read_values, significant, unit_suffix)
 
 MACRO = "fienrx"
 
@@ -41,9 +41,9 @@ def render(config, corners, rows, benches, results, run, commit):
         outcome = "%d figures miss their limits" % len(misses)
     lines = ["# Wake-up of the whole extracted macro", ""]
     lines.append("We run the %s bench on the flat netlist of the whole macro from `signoff extract signoff/macro.toml "
-                 "fienrx`, with the top's wiring and the sequencer's routed cells, at %d corners, and %s. signoff labels "
+                 "fienrx`, with the top's wiring and the sequencer's routed cells, at the corners %s, and %s. signoff labels "
                  "these runs %s, since the configuration includes that netlist as it is."
-                 % (" and ".join(benches), len(corners), outcome, " and ".join(netlists)))
+                 % (" and ".join(benches), ", ".join(names), outcome, " and ".join(netlists)))
     lines.append("")
     lines += ["The configuration (%s) includes none of the locked limits and lies outside signoff/, so CI never "
               "runs it." % config, ""]
@@ -71,10 +71,11 @@ def render(config, corners, rows, benches, results, run, commit):
     lines += ["## Figures", "",
               "A missed figure is in bold.", "",
               "| Row | Limit | %s |" % " | ".join(names),
-              "|---|---|%s" % "---|" * len(names)]
+              "|---|---|" + "---|" * len(names)]
     for result in results:
         row = result["row"]
-        texts = {cell["corner"]: ("**%s**" if cell["margin"] < 0 else "%s") % cell["text"] for cell in result["cells"]}
+        texts = {cell["corner"]: ("**%s**" if cell["margin"] < 0 else "%s") % significant(float(cell["text"]))
+                 for cell in result["cells"]}
         lines.append("| %s | %s | %s |" % (row["name"], limit_text(row),
                                           " | ".join(texts.get(name, "") for name in names)))
     return "\n".join(lines)

@@ -56,11 +56,11 @@ min = 1
 """
 
 VALUES = """row,where,value,unit,netlist
-wake_ready,tt,169.9,ns,configured
+wake_ready,tt,169.94,ns,configured
 wake_ready,ss_hot,170.2,ns,configured
 wake_ready_after_settle,tt,28.8,ns,configured
 wake_ready_after_settle,ss_hot,3.5,ns,configured
-wake_pulse_ready_low,tt,1,,configured
+wake_pulse_ready_low,tt,1.0,,configured
 wake_pulse_ready_low,ss_hot,1,,configured
 """
 
@@ -119,11 +119,13 @@ class Table(unittest.TestCase):
         with open(self.out) as stream:
             lines = stream.read().splitlines()
         self.assertIn("| Row | Limit | tt | ss_hot |", lines)
+        self.assertIn("|---|---|---|---|", lines)
         self.assertIn("| wake_ready | at most 200 ns | 169.9 | 170.2 |", lines)
         self.assertIn("| wake_ready_after_settle | at least 5 ns | 28.8 | **3.5** |", lines)
         self.assertIn("| wake_pulse_ready_low | at least 1 | 1 | 1 |", lines)
         self.assertIn("- wake_ready_after_settle at ss_hot: 3.5 ns against at least 5 ns", lines)
         self.assertIn("The whole run has the signoff verdict FAIL.", lines)
+        self.assertIn("at the corners tt, ss_hot, and one figure misses its limit", lines[2])
 
     # BROKEN RUNS
 
@@ -136,11 +138,11 @@ class Table(unittest.TestCase):
         self.expect_failure("no figure for row wake_ready at ss_hot")
 
     def test_garbled_value_fails(self):
-        self.write(self.values, VALUES.replace("169.9,ns", "169.9.1,ns"))
+        self.write(self.values, VALUES.replace("169.94,ns", "169.9.1,ns"))
         self.expect_failure("cannot read value '169.9.1'")
 
     def test_garbled_line_fails(self):
-        self.write(self.values, VALUES.replace("wake_ready,tt,169.9,ns,configured", "wake_ready,tt,169.9"))
+        self.write(self.values, VALUES.replace("wake_ready,tt,169.94,ns,configured", "wake_ready,tt,169.94"))
         self.expect_failure("values.csv line 2: 3 fields")
 
     def test_signoff_error_fails(self):
@@ -148,7 +150,7 @@ class Table(unittest.TestCase):
         self.expect_failure("verdict ERROR")
 
     def test_passed_miss_fails(self):
-        self.write(self.values, VALUES.replace("wake_ready,tt,169.9", "wake_ready,tt,201.3"))
+        self.write(self.values, VALUES.replace("wake_ready,tt,169.94", "wake_ready,tt,201.3"))
         self.expect_failure("row wake_ready: signoff passed it, but the figure at tt misses")
 
     def test_other_cells_fail(self):

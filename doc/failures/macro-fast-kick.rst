@@ -72,4 +72,5 @@ bypass_n in the bias block from one of the sequencer's outputs through two paths
 needs the bias, fienrx and macro configurations run again and the whole macro's wake bench
 (`make macro-wake`).
 Until then the wake rows hold at the five corners on the whole macro, as the table Wake-up of the whole
-extracted macro shows.
+extracted macro shows. There the dip sets the settling figure at tt, ss_hot, ff_cold and ff_hot (140.6 to
+141.7 ns), and ready follows settling by at least 29 ns after the release and 12.9 ns after the pd pulse.
