@@ -13,8 +13,8 @@ Cause
 
 The top's wiring delays fast_n against fast. The sequencer drives fast through a buf_2 and fast_n through
 an inv_1 and a buf_2, and each net carries 65 to 73 fF of wiring on the whole macro, 11 to 14 fF of it
-inside the bias block and 32 fF between the two nets. fast_n rises about 0.3 ns after fast falls on the whole macro, and at the same time as it on the
-leaves, where the sequencer's netlist has no wiring. In the bias block, bypass_n rises before bypass falls,
+inside the bias block and 32 fF between the two nets. fast_n rises about 0.3 ns after fast falls on the
+whole macro, and at the same time as it on the leaves, where the sequencer's netlist has no wiring. In the bias block, bypass_n rises before bypass falls,
 so the dummy of the nb bypass turns on while the bypass is still on. nb steps up by 5 mV and decays through
 its 5 kOhm filter within a few ns, and for that time the followers' 240 um sinks pull their outputs down.
 The top's coupling from fast and fast_n onto the analog nets is under 0.5 fF a net, balanced between the
@@ -71,6 +71,7 @@ tens of ps of each other at the bias block, whatever the top's wiring. One way i
 bypass_n in the bias block from one of the sequencer's outputs through two paths of equal delay. The change
 needs the bias, fienrx and macro configurations run again and the whole macro's wake bench
 (`make macro-wake`).
+
 Until then the wake rows hold at the five corners on the whole macro, as the table Wake-up of the whole
 extracted macro shows. There the dip sets the settling figure at tt, ss_hot, ff_cold and ff_hot (140.6 to
 141.7 ns), and ready follows settling by at least 29 ns after the release and 12.9 ns after the pd pulse.
