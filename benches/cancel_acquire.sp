@@ -38,7 +38,7 @@ Xla_ref ref vdd la_input
 
 * The DC drop across Rf is its mean over one pattern period from ready, so the bits average out.
 .control
-save ready xdut.xanalog.xcore.x xdut.xanalog.y
+save ready pd xdut.xanalog.xcore.x xdut.xanalog.y
 tran 50p 405n 0 100p
 meas tran released when v(pd)=0.9 fall=1
 meas tran ready_at when v(ready)=0.9 rise=1 from=$&released

@@ -30,7 +30,7 @@ Xla_ref ref vdd la_input
 Rrssi rssi 0 20k
 
 * SPLIT LOOP
-Xcancel in y yr gate control cancel rssi fast fast_n clamp pd nb vcore vdd 0 cancel
+Xcancel in y yr gate control cancel rssi fast fast_n pd nb vcore vdd 0 cancel
 Vloop gate control dc 0 ac 0
 Iloop 0 control dc 0 ac 0
 

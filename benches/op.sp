@@ -29,7 +29,7 @@ Ij vdd junction dc {iph}
 Xrgc in in x pbb vcore 0 rgc
 Xtia x x y pb vcore 0 tia_stage
 Xreplica inr inr xr xr yr pb pbb vcore 0 replica
-Xcancel in y yr control control cancel rssi fast fast_n clamp pd nb vcore vdd 0 cancel
+Xcancel in y yr control control cancel rssi fast fast_n pd nb vcore vdd 0 cancel
 Rrssi rssi 0 20k
 Xbuffer y out nb clamp clamp_n ref_follower out_follower pd vdd 0 sf_buffer_named
 Xbuffer_ref yr ref nb 0 vdd ref_follower ref_follower pd vdd 0 sf_buffer_named

@@ -2,7 +2,7 @@
 
 .subckt fienrx_analog in out ref iref pd cancel rssi fast fast_n clamp clamp_n vdd vss
 Xcore in y yr pb pbb vcore vss core
-Xcancel in y yr control control cancel rssi fast fast_n clamp pd nb vcore vdd vss cancel
+Xcancel in y yr control control cancel rssi fast fast_n pd nb vcore vdd vss cancel
 Xbuffer y out nb clamp clamp_n ref_follower out_follower pd vdd vss sf_buffer
 Xbuffer_ref yr ref nb vss vdd ref_follower ref_follower pd vdd vss sf_buffer
 Xbias iref pd fast fast_n nb pb pbb vcore vdd vss bias
