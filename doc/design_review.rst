@@ -320,3 +320,46 @@ The figures in the last column come from the runs named in the README's results.
      - clamp and fast are labelled in the top and set by nodesets; v(clamp) is printed and judged; the row
        runs at tt, ss_cold, ss_hot and ff_hot
      - signoff/macro.toml, rows macro_bandwidth and macro_clamp
+   * - P1
+     - A cancellation current fed forward from the detector's well over-cancels, since the well also
+       carries the carriers screened from in
+     - Serious
+     - circuits/cancel.sp nulls y against yr with a slow loop and drives an NMOS sink at in; nothing is
+       fed forward
+     - op with cancel high at 0 to 500 uA at every corner, project rows cancel_rf_drop (pending: the dark
+       drop of ss_hot and ff_cold stays, doc/failures/cancel-rf-drop.rst), cancel_headroom and rssi_*
+   * - P3
+     - A 1 MHz cancellation corner fails the wake-up and Zt
+     - Serious
+     - The integrator's slow transconductor sets a corner of at most 0.17 MHz at 500 uA; the loop acquires
+       during fast through a degenerated pair, from a preset near the sink's threshold; Zt is read at
+       10 MHz with cancel high
+     - cancel_ac at every corner (cancel_transimpedance, cancel_bandwidth, cancel_corner), cancel_loop
+       (cancel_stability_fast), wake with cancel high at 100 uA (cancel_wake_*)
+   * - L3
+     - The cancellation loop's acquisition captures the bit that passes when the fast path ends
+     - Serious
+     - The acquiring loop crosses near 15 MHz at 100 uA, so it averages over about ten bits, and the
+       integrator holds its last value
+     - cancel_acquire at tt, project row cancel_acquire_rf_drop (DC drop across Rf over a pattern period
+       from ready, PRBS7 of 40 uA peak to peak on 100 uA present from before the release)
+   * - R32
+     - The followers' 3 GHz target cost the input range with cancel low
+     - Moderate
+     - The cancellation mode holds y at its dark level up to 500 uA; the followers and the range with
+       cancel low are unchanged
+     - op and cancel_ac with cancel high at 0, 100 and 500 uA at every corner; the locked rows with cancel
+       low as before
+   * - R33
+     - The top's wiring kicks out and ref when fast ends
+     - Moderate
+     - Path found: fast_n reaches the bias block about 0.3 ns after fast falls on the whole macro, so the
+       nb bypass's dummy turns on while the bypass is still on (doc/failures/macro-fast-kick.rst). Not
+       mended yet: both phases should come from one sequencer output through paths of equal delay
+     - `make macro-wake`, doc/macro-wake.md (every wake row met at five corners on commit 3947f94)
+   * - R34
+     - .ci/run installed matplotlib with pip into the system python3, which Debian refuses
+     - Moderate
+     - .ci/run makes a virtual environment under build/venv (installing python3-venv where it is missing)
+       and puts it first on the path
+     - .ci/run; the environment was also made and its packages imported with Debian's python3 3.13

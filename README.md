@@ -1,6 +1,6 @@
 # Fienrx
 
-Fienrx is a regulated-cascode (RGC) transimpedance front end for a monolithic short-reach optical receiver in SKY130. It takes the current of a 25 to 400 fF double photodiode and gives at least 60 dBOhm to 500 MHz. The RGC holds the detector node at a low impedance, so the detector capacitance barely moves the bandwidth. A PMOS common-source stage with a res_high_po feedback resistor sets the transimpedance. A quarter-scale replica of both stages gives the dark level on a second output, so the next limiting amplifier sees signal minus replica with process, supply and temperature drift removed. A small counter clamps out to the reference follower after power-down until the bias has settled, then raises ready.
+Fienrx is a regulated-cascode (RGC) transimpedance front end for a monolithic short-reach optical receiver in SKY130. It takes the current of a 25 to 400 fF double photodiode and gives at least 60 dBOhm to 500 MHz. The RGC holds the detector node at a low impedance, so the detector capacitance barely moves the bandwidth. A PMOS common-source stage with a res_high_po feedback resistor sets the transimpedance. A quarter-scale replica of both stages gives the dark level on a second output, so the next limiting amplifier sees signal minus replica with process, supply and temperature drift removed. A small counter clamps out to the reference follower after power-down until the bias has settled, then raises ready. With cancel high, a slow loop takes the average photocurrent out at the input and reports a tenth of it on rssi.
 
 Every block is drawn, and `make` hands over one hard macro: build/layout/fienrx.gds and fienrx.lef, the extracted netlist of the whole from `signoff run signoff/macro.toml`, the blackbox stub macro/fienrx.v for the digital flow, and the real-number model.
 
@@ -13,6 +13,7 @@ Every block is drawn, and `make` hands over one hard macro: build/layout/fienrx.
                                                                          |
                                     replica 1/4 ------------yr--> follower --+-- switch --> ref --> LA input
   iref ---> bias: nb, pb, pbb lines, power-down header (vcore), filter bypass from release to the end of fast
+  cancel --> cancellation: y against yr, integrator, sink at in ---------------------------------> rssi
   clk, pd --> sequencer --> fast, clamp, ready
 ```
 
@@ -27,6 +28,8 @@ Every block is drawn, and `make` hands over one hard macro: build/layout/fienrx.
 | clk | input | CMOS | bottom | metal3 | 100 MHz clock |
 | pd | input | CMOS | bottom | metal4 | Power-down, active high, asynchronous. Must be held high while vdd ramps up |
 | ready | output | CMOS | bottom | metal3 | High once out and ref are released and within 5 mV of their final levels |
+| cancel | input | CMOS | not drawn yet | | High: the average photocurrent is taken out at in. A static setting, changed only while pd is high |
+| rssi | output | 0 to 1 V into 20 kOhm | not drawn yet | | A tenth of the cancelled current, sourced into a resistor to vss; none while cancel is low |
 | vdd | supply | 1.62 to 1.98 V | top | metal4 | One supply for analog and logic; the macro carries 80 pF of decoupling |
 | vss | supply | 0 V | bottom | metal4 | Analog and logic ground, joined only at this pin |
 
