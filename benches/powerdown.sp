@@ -30,10 +30,11 @@ Xla_ref ref vdd la_input
 
 * The flip-flops enter power-down twice: from the reset state at the start, and from the end state of
 * the counter after a full wake-up, which must have raised ready. The clock is held low after the
-* second entry, then high.
+* second entry, then high. The clock's edges are breakpoints, so steps of up to 1 ns still resolve them.
+.option klu
 .control
 save vdd#branch ready
-tran 50p 900n 0 200p
+tran 50p 900n 0 1n
 meas tran idd_reset avg i(vdd) from=100n to=200n
 meas tran ready_max max v(ready) from=400n to=420n
 meas tran idd_set avg i(vdd) from=550n to=650n

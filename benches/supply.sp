@@ -29,9 +29,11 @@ Rrssi rssi 0 20k
 Xla out vdd la_input
 Xla_ref ref vdd la_input
 
+* The clock's edges are breakpoints, so steps of up to 1 ns still resolve them.
+.option klu
 .control
 save vdd#branch ready out ref
-tran 50p 400n 0 100p
+tran 50p 400n 0 1n
 meas tran ready_at when v(ready)=0.9 rise=1
 meas tran idd avg i(vdd) from=300n to=400n
 meas tran ready_min min v(ready) from=300n to=400n
