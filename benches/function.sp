@@ -39,10 +39,12 @@ Xla_ref ref vdd la_input
 * its input edge to 2 UI later is tried in 20 ps steps, so that a slower chain still finds its eye, and bits
 * are judged at the phase of widest opening. A bit counts when it lies a quarter of the half-swing, and at
 * least 2 mV, on its side of the pattern mean. The floor makes a dead or stuck output fail every bit. Below a
-* mean swing of 16 mV the floor sets the margin, and no eye is printed.
+* mean swing of 16 mV the floor sets the margin, and no eye is printed. Steps are held to 50 ps, not the
+* 20 ps of the grid, which moves the eye by less than 0.1 point.
+.option klu
 .control
 save out ref pattern ready
-tran 20p 430n 0 20p
+tran 20p 430n 0 50p
 meas tran ready_at when v(ready)=0.9 rise=1
 linearize out ref pattern
 wrdata function.txt v(out) v(ref)
