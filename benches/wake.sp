@@ -48,6 +48,7 @@ Xla_ref ref vdd la_input
 * the logic threshold. The clamp figures cover the clamped time after the supply ramp (100 ns) up to the
 * pulse, and again from the pulse's end. The common-mode move is the largest change of (out + ref)/2
 * from its level 1 ns before the clamp opens, through the opening, to the end of each window.
+.option klu
 .control
 save ready out ref pd xdut.clamp
 tran 50p 850n 0 200p
