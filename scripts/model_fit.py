@@ -161,7 +161,8 @@ def wake_run(folder):
     """A power-down and wake-up from the awake state, with the sequencer and the chain as transistors.
 
     The operating point leaves the outputs clamped at a level that only leakage sets, so a first
-    wake-up comes before the power-down whose levels the model takes.
+    wake-up comes before the power-down whose levels the model takes. The settling times are
+    interpolated between samples, which lets the run take steps of up to 1 ns.
     """
     first_release, fall, release, end = 10e-9, 260e-9, 280e-9, 600e-9
     deck = deck_header("Fienrx model fit, wake-up",
@@ -182,34 +183,53 @@ Rrssi rssi 0 20k
 Xla out vdd la_input
 Xla_ref ref vdd la_input
 
+.option klu
 .control
 save out ref pd xdut.clamp
-tran 50p {end} 0 200p
+tran 50p {end} 0 1n
+wrdata wake.txt v(out) v(ref)
 meas tran released when v(pd)=0.9 fall=1 from={release}
 meas tran opened when v(xdut.clamp)=0.9 fall=1 from={release}
 meas tran ref_pd find v(ref) at={release}
 meas tran ref_open find v(ref) at=opened
 meas tran out_final avg v(out) from={end - 50e-9} to={end}
 meas tran ref_final avg v(ref) from={end - 50e-9} to={end}
-let ref_settled = vecmax((abs(v(ref) - ref_final) gt {SETTLE_BAND})*(time ge released)*time)
-let out_settled = vecmax((abs(v(out) - out_final) gt {SETTLE_BAND})*(time ge opened)*time)
 echo "released = $&released"
 echo "opened = $&opened"
 echo "ref_pd = $&ref_pd"
 echo "ref_open = $&ref_open"
 echo "out_final = $&out_final"
 echo "ref_final = $&ref_final"
-echo "ref_settled = $&ref_settled"
-echo "out_settled = $&out_settled"
 .endc
 .end
 """
     figures = run_ngspice(folder, "wake", deck)
-    need(figures, ["released", "opened", "ref_pd", "ref_open", "out_final", "ref_final", "ref_settled",
-                   "out_settled"], "wake")
+    need(figures, ["released", "opened", "ref_pd", "ref_open", "out_final", "ref_final"], "wake")
+    try:
+        rows = response.read_columns(os.path.join(folder, "wake.txt"), 4)
+    except response.ResponseError as error:
+        raise FitError(str(error))
+    times = [row[0] for row in rows]
+    figures["ref_settled"] = settled_at(times, [row[3] for row in rows], figures["ref_final"], figures["released"])
+    figures["out_settled"] = settled_at(times, [row[1] for row in rows], figures["out_final"], figures["opened"])
     if figures["ref_settled"] > end - 60e-9 or figures["out_settled"] > end - 60e-9:
         raise FitError(f"out or ref is still settling at the end of the wake-up run ({figures})")
     return figures
+
+
+def settled_at(times, values, final, start):
+    """Time from which values stay within the settling band around final, start if they never leave it."""
+    last = None
+    for index, (time, value) in enumerate(zip(times, values)):
+        if time >= start and abs(value - final) > SETTLE_BAND:
+            last = index
+    if last is None:
+        return start
+    if last == len(times) - 1:
+        return times[last]
+    edge = final + math.copysign(SETTLE_BAND, values[last] - final)
+    share = (values[last] - edge) / (values[last] - values[last + 1])
+    return times[last] + share * (times[last + 1] - times[last])
 
 
 def offset_sigma(folder):
