@@ -37,6 +37,7 @@ Xla out vdd la_input
 Xla_ref ref vdd la_input
 
 * The DC drop across Rf is its mean over one pattern period from ready, so the bits average out.
+.option klu
 .control
 save ready pd xdut.xanalog.xcore.x xdut.xanalog.y
 tran 50p 405n 0 100p

@@ -18,6 +18,7 @@ Ibase vdd junction dc {average - 20.1575u}
 Xchain junction out ref vdd vref vdd awake_chain enable=1
 
 * A maximum step of 20 ps stopped ngspice at a pattern edge with a time step too small, so it is 10 ps.
+.option klu
 .control
 save out ref pattern
 tran 20p 150n 0 10p
