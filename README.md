@@ -107,6 +107,7 @@ flow/run.sh takes the sequencer through the stock OpenROAD flow with sky130_fd_s
 | The counter started from the first synchroniser stage | tests/faults/synchroniser_one_stage.patch | row logic_bench |
 | A replica unit of M5 drawn as a main unit (signoff/core.toml) | tests/faults/layout_replica_unit.patch | LVS |
 | The signal follower's clamp pin left out of the top's routes (signoff/macro.toml) | tests/faults/macro_clamp_open.patch | LVS |
+| The signal-strength copy drawn as two of the sink's ten units, so rssi reports a fifth of the cancelled current | tests/faults/rssi_copy_double.patch | row rssi_100u |
 
 `make check` also draws copies that the project's own checks must refuse: the core with Ry's top terminal on one via1 (tests/cases/ry_one_via1.patch, the current-density check) and the core and the follower with their deep n-well ties cut (tests/cases/dnw_tie_cut.patch and dnw_tie_cut_sf_buffer.patch, the deep n-well check).
 
@@ -152,6 +153,10 @@ The pictures are rendered from the GDS by layout/render.py (`make layout-png`).
 
 `make crossings` runs the op, ac, step, loop and psrr benches at 14 crossings of the ranges (fs and sf, slow process with low passives, fast process with high passives, at both supplies and temperatures) outside CI, on the extracted core, followers and bias block, and scripts/crossings_table.py writes doc/crossings.md from that run. Its last run started on commit bd9b207 and wrote the table on 79c76e9, whose leaf scripts draw the same layouts (compared cell by cell); every row was met at every crossing.
 
+## Wake-up of the whole macro
+
+`make macro-wake` extracts the whole macro (`signoff extract signoff/macro.toml fienrx`) and runs the wake bench on that flat netlist at the five corners through crossings/macro_wake.toml, outside CI, and scripts/macro_wake_table.py writes doc/macro-wake.md. Its last run, on commit 3947f94 (before the cancel and rssi pins), met every wake row at every corner: ready 170.0 to 170.9 ns, settled 116.3 to 141.7 ns after the release, ready at least 29.1 ns after settling, and a common-mode move of at most 2.7 mV. The settling figure at tt is 141 ns on the whole macro against 65 ns on the leaves, because fast_n reaches the bias block about 0.3 ns after fast falls through the top's wiring, so the nb bypass's dummy turns on while the bypass is still on and out and ref dip by 5.5 mV (doc/failures/macro-fast-kick.rst). That skew is not mended yet. Until the cancellation block is drawn into the macro, the wake bench names pins that the extracted macro lacks, and the target fails.
+
 ## Use
 
 Build the sequencer through the flow, the drawn leaves, the macro with its GDS, LEF and LVS netlist, the core's extraction and the loop and op benches' inputs, and characterise the main benches at tt:
@@ -167,7 +172,15 @@ Run the tests and the whole sign-off, then print the pending list:
 make check
 ```
 
-`make check` is what `.ci/run` calls. It needs the tools of this machine on the path (ngspice, Yosys, OpenROAD, Icarus Verilog, Magic, Netgen, KLayout and `signoff`), OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and matplotlib and KLayout's Python module, which `.ci/run` installs. `make crossings`, `make cj-sweep`, `make datasheet-runs`, `make datasheet-plots` and `make layout-png` are not part of it.
+`make check` is what `.ci/run` calls. It needs the tools of this machine on the path (ngspice, Yosys, OpenROAD, Icarus Verilog, Magic, Netgen, KLayout and `signoff`), OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and matplotlib and KLayout's Python module. `.ci/run` installs the two Python packages into a virtual environment under build/venv and puts it first on the path, so it also works where python3 is a distribution's, which refuses pip installs into its own environment (it installs python3-venv where that is missing). To run `make check` by hand, do the same:
+
+```
+python3 -m venv build/venv
+build/venv/bin/python3 -m pip install matplotlib==3.10.0 klayout==0.30.12
+PATH=$PWD/build/venv/bin:$PATH make check
+```
+
+`make crossings`, `make macro-wake`, `make cj-sweep`, `make datasheet-runs`, `make datasheet-plots` and `make layout-png` are not part of it.
 
 ## Sign-off
 
@@ -177,7 +190,7 @@ The project needs `signoff`, the sign-off command installed on the machine. `mak
 
 | Folder | Contents |
 |---|---|
-| circuits | One subcircuit a file: rgc, tia_stage, replica, core, sf_buffer, bias, and the top fienrx.sp with the macro's decoupling |
+| circuits | One subcircuit a file: rgc, tia_stage, replica, core, sf_buffer, bias, cancel, and the top fienrx.sp with the macro's decoupling |
 | rtl | The sequencer in SystemVerilog |
 | model | The real-number model of the front end |
 | flow | The sequencer's configuration, constraints and script for the stock OpenROAD flow |
@@ -185,7 +198,7 @@ The project needs `signoff`, the sign-off command installed on the machine. `mak
 | scripts | The model's fit and benches, the macro's AC bench, the response measurements, the Cj sweep table, the datasheet plots, the pattern generator, bench run times, the crossings table, the deep n-well and current-density checks and the node capacitance of the extraction |
 | layout | The Magic scripts of the core, the follower, the bias block and the top, their shared drawing procedures, and the KLayout script of the pictures |
 | macro | The blackbox stub of the macro's pins for the digital flow |
-| crossings | The configuration of the crossing run |
+| crossings | The configurations of the crossing run and of the whole macro's wake-up |
 | tests | Icarus bench of the sequencer and tests of the scripts; tests/cases holds their inputs, tests/faults the planted faults |
 | doc | Datasheet with its curves, design review, the crossing, Cj sweep and photocurrent tables, the layout pictures and notes on design failures |
 | signoff | Configuration, the locked limits and the pending list |
