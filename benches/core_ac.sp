@@ -3,6 +3,7 @@ Fienrx drawn core, transimpedance and bandwidth to y
 .include ../circuits/core.sp
 .include ../circuits/bias.sp
 .include ../circuits/sf_buffer.sp
+.include ../circuits/cancel.sp
 .include ../circuits/fienrx.sp
 .include detector.sp
 .include la_input.sp

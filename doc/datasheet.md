@@ -15,6 +15,8 @@ Every block is drawn, and the front end is delivered as one hard macro of 372 x 
 | clk | input | CMOS | 100 MHz clock |
 | pd | input | CMOS | Power-down, active high, asynchronous. Must be held high while vdd ramps up |
 | ready | output | CMOS | High once out and ref are released and within 5 mV of their final levels |
+| cancel | input | CMOS | High: the average photocurrent is taken out at in. Change it only while pd is high |
+| rssi | output | 0 to 1 V into 20 kOhm | A tenth of the cancelled current, sourced into a resistor to vss; none while cancel is low |
 | vdd, vss | supply | 1.62 to 1.98 V | One supply for analog and logic |
 
 The levels are those of the op bench at the five corners, dark.
@@ -26,7 +28,8 @@ The levels are those of the op bench at the five corners, dark.
 | Supply | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
 | Detector junction capacitance | 25 to 400 fF |
-| Average photocurrent | 0 to 20 uA, swept at tt, ss_cold and ss_hot |
+| Average photocurrent, cancel low | 0 to 20 uA, swept at tt, ss_cold and ss_hot |
+| Average photocurrent, cancel high | 0 to 500 uA, at 0, 100 and 500 uA at every corner |
 | Reference current | 20 uA into iref |
 | Clock | 100 MHz |
 | Load on out and ref | one side of a PMOS-input pair (pfet_01v8, 10/0.15 um) and 30 fF of wiring each |
@@ -116,6 +119,27 @@ doc/photocurrent.md gives the rows of the ac, noise, step, op, psrr and loop ben
 
 ![Transimpedance and bandwidth against average photocurrent](photocurrent.png)
 
+## Cancellation mode
+
+With cancel high a slow loop compares y with the replica's yr, integrates the difference and sinks the average photocurrent at in through a degenerated NMOS, so the input stage and Rf stay at their dark operating point. rssi sources a tenth of the sink's current. The transimpedance then has a high-pass corner, and is read at 10 MHz. Figures from `signoff run signoff/fienrx.toml` on commit f34a6c1, schematic of the cancellation block with the extracted leaves:
+
+| Average photocurrent | 0 uA | 100 uA | 500 uA |
+|---|---|---|---|
+| Zt at 10 MHz, worst corner (dBOhm) | 62.4 | 62.4 | 62.4 |
+| Bandwidth, worst corner (MHz) | 758 | 754 | 747 |
+| High-pass corner, worst corner (MHz) | 0.0017 | 0.115 | 0.173 |
+| DC drop across Rf, tt / worst (mV) | 5.1 / 54.8 | 6.8 / 56.7 | 8.6 / 58.7 |
+| rssi error, worst (uA), limit 0.7 and 2.7 | | 0.532 | 1.197 |
+| Eye, 40 uA PRBS7 at 1 Gb/s, worst (%) | | | 94.8 |
+
+At 5 uA the rssi error is 0.130 uA at worst (ff_hot) against 0.225 uA. With cancel low the ranges of the section above hold, and in the dark the noise with cancel high is within 0.5% of that with cancel low. The DC drop across Rf stays at the core's dark drop, about 55 mV at ss_hot and 50 mV at ff_cold, with cancel low or high; the project's 20 mV row is unmet at those two corners. Curves of the mode are not drawn yet.
+
+- Use the mode when the average photocurrent can exceed the range with cancel low, or when the limiting amplifier slices at ref: with cancel low, out sits the transimpedance times the average current below ref.
+- Change cancel only while pd is high. The loop acquires during the wake-up's fast phase and then holds.
+- The high-pass corner is at most 0.17 MHz at 500 uA and falls with the current (0.06 to 0.12 MHz at 100 uA). A run of identical bits droops by the run length over the corner's time constant: PRBS7 at 1 Gb/s (runs of 7 bits) sees under 1% of the swing; a line code must keep runs under about 45 ns for a droop under 5% at 500 uA.
+- The slow loop slews at about 13 mV/us at its integrator, so a step of the average light of several hundred uA is taken out in tens of microseconds, not at the corner's rate.
+- After a wake-up at 100 uA the outputs settle within 5 mV of the level that the loop then holds by 151 ns at tt, but the slow loop moves them for microseconds after either a release or a short pd pulse, and at the other corners the bench's figure passes 200 ns. In the dark with cancel high, out stands a few mV above ref after a wake-up. Both are in the pending list.
+
 ## Behavioural model
 
 model/fienrx_model.sv is a real-number model of the front end for chip simulation in Icarus: the sequencer's RTL and model/front_end_model.sv with the detector branch, the amplifier's input resistance and two poles, the transimpedance, the input noise, the dark levels of out and ref, and the wake-up. Its parameters are written per corner by scripts/model_fit.py from transistor runs of the extracted leaves into fienrx_params.svh, which the model includes (compile with `-I` on its folder). The model's bandwidth lies within 3.1% of the transistors' at every corner at 400 fF (the model bench in the run of commit bd9b207; the row allows 15%). At 25 fF and tt it gave 898 MHz against the transistors' 858 MHz, 4.7% fast, on the circuits of commit 38a98b5 (not rerun since), because the input stage's inductive input impedance, which lifts the transistors' bandwidth at 400 fF, is not in the model (doc/failures/model-pole-fit.rst). The model holds both outputs at the power-down level while pd is high; from the release ref settles exponentially with out tied to it, and once the clamp opens out settles to its own dark level, with the time constants that put them within 5 mV when the transistors got there. Each seed draws a dark offset of out with the sigma of 30 mismatch samples of the transistors at the same corner. It knows nothing of the supply, the well or the photocurrent's effect on the bias.
@@ -130,7 +154,7 @@ model/fienrx_model.sv is a real-number model of the front end for chip simulatio
 - Bias the detector's n-well from a filtered node rather than from vdd. On vdd the well's capacitance brings the supply gain up to 0.1 near 10 MHz.
 - Give out and ref the same load. ref is the dark level of out only when both see the same limiting-amplifier input.
 - Run the clock at 100 MHz. The wake-up counts clock cycles, so a slower clock lengthens it in proportion and a faster one opens the clamp before the bias has settled.
-- Keep the average photocurrent within the range above.
+- Keep the average photocurrent within the range above, or use the cancellation mode.
 
 ## Sequencer
 
