@@ -8,6 +8,7 @@ def run_times(spec_dir):
     if not os.path.isdir(spec_dir):
         raise ValueError("no spec folder at %s" % spec_dir)
     times = {}
+    not_started = []
     for bench in sorted(os.listdir(spec_dir)):
         bench_dir = os.path.join(spec_dir, bench)
         if not os.path.isdir(bench_dir):
@@ -15,6 +16,11 @@ def run_times(spec_dir):
         for run in sorted(os.listdir(bench_dir)):
             run_dir = os.path.join(bench_dir, run)
             if not os.path.isdir(run_dir):
+                continue
+            # signoff makes the folder of a run that it then leaves out, such as a row on an
+            # extraction that failed; a folder with only part of a run is still an error.
+            if not os.listdir(run_dir):
+                not_started.append("%s/%s" % (bench, run))
                 continue
             # A deck's run starts with run.sp; a command bench's with the command line it logs.
             for start, end in (("run.sp", "run.log"), ("command.log.cmd", "command.log")):
@@ -28,9 +34,9 @@ def run_times(spec_dir):
             if seconds < 0:
                 raise ValueError("run %s: its log is older than its deck" % run_dir)
             times.setdefault(bench, []).append(seconds)
-    if not times:
+    if not times and not not_started:
         raise ValueError("no runs under %s" % spec_dir)
-    return times
+    return times, not_started
 
 
 def main(argv):
@@ -38,7 +44,7 @@ def main(argv):
     parser.add_argument("out", help="signoff's folder for one configuration, such as build/signoff/fienrx")
     args = parser.parse_args(argv)
     try:
-        times = run_times(os.path.join(args.out, "spec"))
+        times, not_started = run_times(os.path.join(args.out, "spec"))
     except ValueError as error:
         print("bench_times: %s" % error, file=sys.stderr)
         return 1
@@ -47,6 +53,8 @@ def main(argv):
     for bench, seconds in times.items():
         print("%-12s %5d %10.1f %10.1f" % (bench, len(seconds), sum(seconds), max(seconds)))
     print("Wall time from deck or command to last log line, one ngspice thread a run; runs overlap, so this is not the elapsed time of the check.")
+    for run in not_started:
+        print("not started by signoff: %s" % run)
     return 0
 
 

@@ -24,7 +24,7 @@ class Times(unittest.TestCase):
             make_run(root, "ac", "tt", 1000.0, 1002.0)
             make_run(root, "ac", "ss_cold", 1000.0, 1005.0)
             make_run(root, "wake", "tt", 1000.0, 1030.0)
-            times = bench_times.run_times(os.path.join(root, "spec"))
+            times, _ = bench_times.run_times(os.path.join(root, "spec"))
         self.assertEqual(sorted(times["ac"]), [2.0, 5.0])
         self.assertEqual(times["wake"], [30.0])
 
@@ -32,7 +32,7 @@ class Times(unittest.TestCase):
         with tempfile.TemporaryDirectory() as root:
             make_run(root, "model", "tt", 1000.0, 1150.0, ("command.log.cmd", "command.log"))
             make_run(root, "ac", "tt", 1000.0, 1002.0)
-            times = bench_times.run_times(os.path.join(root, "spec"))
+            times, _ = bench_times.run_times(os.path.join(root, "spec"))
         self.assertEqual(times["model"], [150.0])
         self.assertEqual(times["ac"], [2.0])
 
@@ -59,6 +59,18 @@ class Times(unittest.TestCase):
             os.remove(os.path.join(root, "spec", "ac", "tt", "run.log"))
             with self.assertRaises(ValueError):
                 bench_times.run_times(os.path.join(root, "spec"))
+
+    def test_run_not_started_is_listed(self):
+        with tempfile.TemporaryDirectory() as root:
+            make_run(root, "ac", "tt", 1000.0, 1002.0)
+            os.makedirs(os.path.join(root, "spec", "macro_ac", "ff_hot"))
+            times, not_started = bench_times.run_times(os.path.join(root, "spec"))
+            output = io.StringIO()
+            with contextlib.redirect_stdout(output):
+                self.assertEqual(bench_times.main([root]), 0)
+        self.assertEqual(times, {"ac": [2.0]})
+        self.assertEqual(not_started, ["macro_ac/ff_hot"])
+        self.assertIn("not started by signoff: macro_ac/ff_hot", output.getvalue())
 
     def test_empty_folder_fails(self):
         with tempfile.TemporaryDirectory() as root:

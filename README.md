@@ -37,20 +37,20 @@ The levels are those of the op bench at the five corners; out and ref sit at 0.1
 
 ## Results
 
-Figures from `signoff run` of every configuration on commit bd9b207, each of which ended SIGNOFF PASS, at tt and at the worst of its corners. Every row of signoff/fienrx.toml simulates the extracted core, followers and bias block with the sequencer's routed netlist (signoff labels a run with the sequencer's netlist "schematic", since that netlist has no layout of its own in that configuration); the macro's row simulates the extraction of the whole top cell, sequencer included. doc/datasheet.md gives the same table with the curves.
+Figures from the sign-off in `.ci/run` on commit 53b6c62, whose circuits and benches are those of the final commit, at tt and at the worst of its corners: bias.toml, core.toml and sf_buffer.toml ended SIGNOFF PASS, fienrx.toml and macro.toml SIGNOFF OPEN with the rows of signoff/pending. Every row of signoff/fienrx.toml simulates the extracted core, followers and bias block with the schematic of the cancellation block and the sequencer's routed netlist (signoff labels such a run "schematic"), with cancel low unless the cancellation mode's section says otherwise. The whole macro's row could not run, since the macro has no cancellation block yet; its figures are those of commit bd9b207. doc/datasheet.md gives the same table with the curves.
 
 | Row | Limit | tt | Worst | Corner | Source |
 |---|---|---|---|---|---|
 | Transimpedance, Cj 400 fF | at least 60 dBOhm | 64.3 | 62.6 | ff_hot | extracted leaves |
-| Bandwidth, Cj 400 fF | at least 500 MHz | 908 | 760 | ff_hot | extracted leaves |
+| Bandwidth, Cj 400 fF | at least 500 MHz | 884.1 | 737.4 | ss_hot | extracted leaves |
 | Bandwidth at tt (stretch) | at least 800 MHz | 908 | | | extracted leaves |
-| Whole macro, junction current to out - ref, Cj 400 fF (macro.toml) | at least 500 MHz | 922 | 766 | ss_hot | extracted macro |
-| Core alone to y, Cj 400 fF (core.toml) | at least 500 MHz | 957 | 810 | ff_hot | extracted core |
+| Whole macro, junction current to out - ref, Cj 400 fF (macro.toml), commit bd9b207, not run since the pins changed | at least 500 MHz | 922 | 766 | ss_hot | extracted macro |
+| Core alone to y, Cj 400 fF (core.toml) | at least 500 MHz | 931 | 790 | ff_hot | extracted core |
 | Follower alone into the LA input (sf_buffer.toml) | at least 3 GHz | 4.47 | 3.37 | ss_hot | extracted follower |
 | Bias lines settled after release (bias.toml) | at most 100 ns | 44.7 | 48.3 | ss_hot | extracted bias |
-| Input noise to 500 MHz | at most 300 nA | 144 | 167 | ff_hot | extracted leaves |
-| Overshoot, Cj 25 fF | at most 10% | 0.03 | 1.3 | ss_cold | extracted leaves |
-| Overshoot, Cj 400 fF | at most 10% | 0.7 | 4.6 | ss_cold | extracted leaves |
+| Input noise to 500 MHz | at most 300 nA | 144.9 | 167.9 | ff_hot | extracted leaves |
+| Overshoot, Cj 25 fF | at most 10% | 0.031 | 1.21 | ss_cold | extracted leaves |
+| Overshoot, Cj 400 fF | at most 10% | 0.734 | 4.43 | ss_cold | extracted leaves |
 | RGC phase margin, 25 and 400 fF | at least 45 deg | 79.4 | 79.4 | tt | schematic blocks with extracted wiring |
 | Feedback phase margin, 25 and 400 fF | at least 45 deg | 90.8 | 85.1 | ss_cold | schematic blocks with extracted wiring |
 | Replica RGC phase margin (project row) | at least 45 deg | 72.7 | 72.3 | ff_cold | schematic blocks with extracted wiring |
@@ -61,22 +61,22 @@ Figures from `signoff run` of every configuration on commit bd9b207, each of whi
 | ready rose before the second power-down (project row) | 1 | 1 | 1 | every corner | extracted leaves |
 | Release to ready, worst clock phase | at most 200 ns | 169.9 | 170.2 | ss_hot | extracted leaves |
 | Release to ready, worst clock phase (project row) | at most 180 ns | 169.9 | 170.2 | ss_hot | extracted leaves |
-| Release to out and ref within 5 mV | at most 200 ns | 65.0 | 111.0 | ss_cold | extracted leaves |
-| Ready after settling (project row) | at least 5 ns | 105.0 | 59.1 | ss_cold | extracted leaves |
-| out - ref while clamped (project row) | at most 5 mV | 1.33 | 1.55 | ff_hot | extracted leaves |
-| Common-mode move from the clamp's opening (project row) | at most 20 mV | 1.33 | 2.52 | ff_cold | extracted leaves |
+| Release to out and ref within 5 mV | at most 200 ns | 60.0 | 115.9 | ss_cold | extracted leaves |
+| Ready after settling (project row) | at least 5 ns | 109.9 | 54.2 | ss_cold | extracted leaves |
+| out - ref while clamped (project row) | at most 5 mV | 1.60 | 1.60 | tt | extracted leaves |
+| Common-mode move from the clamp's opening (project row) | at most 20 mV | 1.34 | 2.53 | ff_cold | extracted leaves |
 | End of a 5 ns pd pulse to ready (project row) | at most 200 ns | 162.4 | 162.7 | ss_hot | extracted leaves |
-| End of a 5 ns pd pulse to settled (project row) | at most 200 ns | 133.1 | 145.3 | ss_hot | extracted leaves |
-| Ready after settling, pd pulse (project row) | at least 5 ns | 29.3 | 17.5 | ss_hot | extracted leaves |
-| out - ref while clamped, pd pulse (project row) | at most 5 mV | 0.62 | 0.79 | ss_hot | extracted leaves |
-| Common-mode move, pd pulse (project row) | at most 20 mV | 2.09 | 5.53 | ss_hot | extracted leaves |
+| End of a 5 ns pd pulse to settled (project row) | at most 200 ns | 133.2 | 148.4 | ss_hot | extracted leaves |
+| Ready after settling, pd pulse (project row) | at least 5 ns | 29.2 | 14.3 | ss_hot | extracted leaves |
+| out - ref while clamped, pd pulse (project row) | at most 5 mV | 0.530 | 0.681 | ss_hot | extracted leaves |
+| Common-mode move, pd pulse (project row) | at most 20 mV | 2.49 | 6.17 | ss_hot | extracted leaves |
 | PRBS7 bit errors, 127 bits at 1 Gb/s | 0 | 0 | 0 | every corner | extracted leaves |
-| Eye opening at the eye centre (project row) | at least 50% | 93.4 | 92.3 | ss_hot | extracted leaves |
-| Gain from vdd to out - ref at 10 MHz (project row) | at most 0.1 | 0.040 | 0.078 | ss_cold | extracted leaves |
-| Gain from vdd to out - ref at 100 MHz (project row) | at most 0.1 | 0.036 | 0.075 | ss_cold | extracted leaves |
-| Headroom, V_DS - V_DSAT (project row) | at least 50 mV | 364 | 100 | ss_cold | schematic blocks (operating point) |
+| Eye opening at the eye centre (project row) | at least 50% | 92.7 | 92.5 | ss_hot | extracted leaves |
+| Gain from vdd to out - ref at 10 MHz (project row) | at most 0.1 | 0.038 | 0.076 | ss_cold | extracted leaves |
+| Gain from vdd to out - ref at 100 MHz (project row) | at most 0.1 | 0.037 | 0.079 | ss_cold | extracted leaves |
+| Headroom, V_DS - V_DSAT (project row) | at least 50 mV | 363.5 | 99.9 | ss_cold | schematic blocks (operating point) |
 | Dark offset sigma, 30 samples (stretch) | at most 10 mV | 7.1 | | | extracted leaves |
-| Model bandwidth against the transistors | at most 15% | 2.6 | 3.1 | ss_hot | model against extracted leaves |
+| Model bandwidth against the transistors | at most 15% | 2.16 | 2.81 | ss_cold | model against extracted leaves |
 | Model offset spread against the transistors' sigma (project row) | at most 10% | 0.76 | 0.76 | tt | model against extracted leaves |
 | Failures of the logic bench | 0 | 0 | | | sequencer RTL around the model |
 | Unknown outputs after reset | 0 | 0 | | | sequencer RTL around the model |
@@ -84,7 +84,7 @@ Figures from `signoff run` of every configuration on commit bd9b207, each of whi
 | Hold slack, 5% derate | at least 0 ns | | 0.21 | fast Liberty | routed sequencer |
 | Routing and DRC violations | 0 | | 0 | | routed sequencer |
 
-The fienrx.toml run took 984 s of wall time for its rows and 117 s for its three faults on 8 cores. The function bench took up to 599 s a corner, the wake bench up to 348 s and the model bench up to 324 s, most of the model's in the transistor wake-up and the 30 offset samples that its fit needs (scripts/bench_times.py). The dark offset sigma is 7.1 mV on the extraction, which draws each finger unit's mismatch on its own.
+The make check of that CI run took 944 s of wall time and 4,964 CPU seconds (83 CPU minutes) on 8 cores, against 1,297 s and 7,086 CPU seconds (118 CPU minutes) for `.ci/run` on a clean clone of commit d4f5b9a, before the mode, measured on this machine in the same session (that earlier run shared the machine with two ngspice runs of another job). The long benches now solve with KLU and take the steps their data need: the function bench at most 50 ps, supply and power-down 1 ns, step 10 ps, the model fit's wake-up 1 ns. Over the five corners the function bench took 739 s of ngspice time (up to 157 s a corner), wake 1,317 s (10 runs with the mode's, up to 177 s), model 773 s, supply 285 s, power-down 257 s and the mode's eye 421 s (scripts/bench_times.py).
 
 ## Cancellation mode
 
@@ -92,7 +92,7 @@ With cancel high, circuits/cancel.sp takes the average photocurrent out at in. A
 
 The loop acquires during fast through a second transconductor, a pair degenerated by 2 kOhm that reaches the integrator through a switch with a dummy. From the release until fast rises, a source follower presets the integrator near the sink's threshold, because the loop has no gain while the sink is off. The slow transconductor runs on about 40 nA a side in weak inversion, which puts the high-pass corner at 0.17 MHz at worst (500 uA, ss_cold) and lets it slew the integrator at about 13 mV/us, so a step of several hundred uA of average light takes tens of microseconds to be taken out. pd and cancel low both clear the integrator.
 
-Figures from `signoff run signoff/fienrx.toml` on commit f34a6c1, before the fast path's tails were shortened to take load off nb. The rows are the project's own.
+Figures from the sign-off in `.ci/run` on commit 53b6c62, whose circuits and benches are those of the final commit. The rows are the project's own.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
@@ -106,13 +106,13 @@ Figures from `signoff run signoff/fienrx.toml` on commit f34a6c1, before the fas
 | rssi error at 500 uA | at most 2.7 uA | 0.488 | 1.197 | ff_hot | met |
 | rssi with cancel low at 500 uA | at most 0.01 uA | 0.00004 | 0.0096 | ff_hot | met |
 | Noise with cancel high over cancel low, dark | at most 1.1 | 1.002 | 1.004 | ff_cold | met |
-| Eye, 40 uA PRBS7 at 1 Gb/s on 500 uA, awake | at least 50% | 99.2 | 94.8 | ss_cold | met, 0 bit errors |
-| Loop phase margin, fast path on, 100 and 500 uA | at least 45 deg | 75.5 | 66.1 | ff_cold, 500 uA | met |
+| Eye, 40 uA PRBS7 at 1 Gb/s on 500 uA, awake | at least 50% | 99.2 | 94.9 | ss_cold | met, 0 bit errors |
+| Loop phase margin, fast path on, 100 and 500 uA | at least 45 deg | 74.7 | 64.0 | ff_cold, 500 uA | met |
 | Release to ready, cancel high, 100 uA | at most 200 ns | 169.9 | 170.2 | ss_hot | met |
-| Release to settled, cancel high, 100 uA | at most 200 ns | 150.9 | 222.3 | ss_hot | missed at four corners, pending |
-| Ready after settling, cancel high, 100 uA | at least 5 ns | 19.0 | -52.2 | ss_cold | missed at four corners, pending |
-| DC drop across Rf over a pattern after ready, wake-up under PRBS7 light, 100 uA | at most 20 mV | 8.6 | | tt only | met |
-| Supply current, cancel high, 500 uA (photocurrent included) | at most 5 mA | 3.61 | | tt only | met |
+| Release to settled, cancel high, 100 uA | at most 200 ns | 222.4 | 222.4 | tt | missed at tt, ss_cold and ss_hot, pending |
+| Ready after settling, cancel high, 100 uA | at least 5 ns | -52.4 | -52.4 | tt | missed at tt, ss_cold and ss_hot, pending |
+| DC drop across Rf over a pattern after ready, wake-up under PRBS7 light, 100 uA | at most 20 mV | 1.04 | | tt only | met |
+| Supply current, cancel high, 500 uA (photocurrent included) | at most 5 mA | 3.56 | | tt only | met |
 | Power-down current, cancel high | at most 10 uA | | 2.80 | ff_hot | met |
 
 The DC drop across Rf is the dark drop that the core has with cancel low as well, about 55 mV at ss_hot and 50 mV at ff_cold, which the loop cannot see because the replica carries it too (doc/failures/cancel-rf-drop.rst). The wake-up rows fail because the bench's final levels come after a second acquisition at the pd pulse, a few mV from the first, and the slow loop still moves them (doc/failures/cancel-dark-wake.rst). The block is not drawn yet, so every row simulates its schematic, the macro's LVS fails, and the model does not carry the mode; signoff/pending lists each.

@@ -41,15 +41,15 @@ The table gives each row at tt and at the worst of its corners (tt; ss_cold at 1
 | Row | Limit | tt | Worst | Corner | Source |
 |---|---|---|---|---|---|
 | Transimpedance, Cj 400 fF | at least 60 dBOhm | 64.3 | 62.6 | ff_hot | extracted leaves |
-| Bandwidth, Cj 400 fF | at least 500 MHz | 908 | 760 | ff_hot | extracted leaves |
+| Bandwidth, Cj 400 fF | at least 500 MHz | 884.1 | 737.4 | ss_hot | extracted leaves |
 | Bandwidth at tt (stretch) | at least 800 MHz | 908 | | | extracted leaves |
-| Whole macro, junction current to out - ref, Cj 400 fF (macro.toml) | at least 500 MHz | 922 | 766 | ss_hot | extracted macro |
-| Core alone to y, Cj 400 fF (core.toml) | at least 500 MHz | 957 | 810 | ff_hot | extracted core |
+| Whole macro, junction current to out - ref, Cj 400 fF (macro.toml), commit bd9b207, not run since the pins changed | at least 500 MHz | 922 | 766 | ss_hot | extracted macro |
+| Core alone to y, Cj 400 fF (core.toml) | at least 500 MHz | 931 | 790 | ff_hot | extracted core |
 | Follower alone into the LA input (sf_buffer.toml) | at least 3 GHz | 4.47 | 3.37 | ss_hot | extracted follower |
 | Bias lines settled after release (bias.toml) | at most 100 ns | 44.7 | 48.3 | ss_hot | extracted bias |
-| Input noise to 500 MHz | at most 300 nA | 144 | 167 | ff_hot | extracted leaves |
-| Overshoot, Cj 25 fF | at most 10% | 0.03 | 1.3 | ss_cold | extracted leaves |
-| Overshoot, Cj 400 fF | at most 10% | 0.7 | 4.6 | ss_cold | extracted leaves |
+| Input noise to 500 MHz | at most 300 nA | 144.9 | 167.9 | ff_hot | extracted leaves |
+| Overshoot, Cj 25 fF | at most 10% | 0.031 | 1.21 | ss_cold | extracted leaves |
+| Overshoot, Cj 400 fF | at most 10% | 0.734 | 4.43 | ss_cold | extracted leaves |
 | RGC phase margin, 25 and 400 fF | at least 45 deg | 79.4 | 79.4 | tt | schematic blocks with extracted wiring |
 | Feedback phase margin, 25 and 400 fF | at least 45 deg | 90.8 | 85.1 | ss_cold | schematic blocks with extracted wiring |
 | Replica RGC phase margin (project row) | at least 45 deg | 72.7 | 72.3 | ff_cold | schematic blocks with extracted wiring |
@@ -60,22 +60,22 @@ The table gives each row at tt and at the worst of its corners (tt; ss_cold at 1
 | ready rose before the second power-down (project row) | 1 | 1 | 1 | every corner | extracted leaves |
 | Release to ready, worst clock phase | at most 200 ns | 169.9 | 170.2 | ss_hot | extracted leaves |
 | Release to ready, worst clock phase (project row) | at most 180 ns | 169.9 | 170.2 | ss_hot | extracted leaves |
-| Release to out and ref within 5 mV | at most 200 ns | 65.0 | 111.0 | ss_cold | extracted leaves |
-| Ready after settling (project row) | at least 5 ns | 105.0 | 59.1 | ss_cold | extracted leaves |
-| out - ref while clamped (project row) | at most 5 mV | 1.33 | 1.55 | ff_hot | extracted leaves |
-| Common-mode move from the clamp's opening (project row) | at most 20 mV | 1.33 | 2.52 | ff_cold | extracted leaves |
+| Release to out and ref within 5 mV | at most 200 ns | 60.0 | 115.9 | ss_cold | extracted leaves |
+| Ready after settling (project row) | at least 5 ns | 109.9 | 54.2 | ss_cold | extracted leaves |
+| out - ref while clamped (project row) | at most 5 mV | 1.60 | 1.60 | tt | extracted leaves |
+| Common-mode move from the clamp's opening (project row) | at most 20 mV | 1.34 | 2.53 | ff_cold | extracted leaves |
 | End of a 5 ns pd pulse to ready (project row) | at most 200 ns | 162.4 | 162.7 | ss_hot | extracted leaves |
-| End of a 5 ns pd pulse to settled (project row) | at most 200 ns | 133.1 | 145.3 | ss_hot | extracted leaves |
-| Ready after settling, pd pulse (project row) | at least 5 ns | 29.3 | 17.5 | ss_hot | extracted leaves |
-| out - ref while clamped, pd pulse (project row) | at most 5 mV | 0.62 | 0.79 | ss_hot | extracted leaves |
-| Common-mode move, pd pulse (project row) | at most 20 mV | 2.09 | 5.53 | ss_hot | extracted leaves |
+| End of a 5 ns pd pulse to settled (project row) | at most 200 ns | 133.2 | 148.4 | ss_hot | extracted leaves |
+| Ready after settling, pd pulse (project row) | at least 5 ns | 29.2 | 14.3 | ss_hot | extracted leaves |
+| out - ref while clamped, pd pulse (project row) | at most 5 mV | 0.530 | 0.681 | ss_hot | extracted leaves |
+| Common-mode move, pd pulse (project row) | at most 20 mV | 2.49 | 6.17 | ss_hot | extracted leaves |
 | PRBS7 bit errors, 127 bits at 1 Gb/s | 0 | 0 | 0 | every corner | extracted leaves |
-| Eye opening at the eye centre (project row) | at least 50% | 93.4 | 92.3 | ss_hot | extracted leaves |
-| Gain from vdd to out - ref at 10 MHz (project row) | at most 0.1 | 0.040 | 0.078 | ss_cold | extracted leaves |
-| Gain from vdd to out - ref at 100 MHz (project row) | at most 0.1 | 0.036 | 0.075 | ss_cold | extracted leaves |
-| Headroom, V_DS - V_DSAT (project row) | at least 50 mV | 364 | 100 | ss_cold | schematic blocks (operating point) |
+| Eye opening at the eye centre (project row) | at least 50% | 92.7 | 92.5 | ss_hot | extracted leaves |
+| Gain from vdd to out - ref at 10 MHz (project row) | at most 0.1 | 0.038 | 0.076 | ss_cold | extracted leaves |
+| Gain from vdd to out - ref at 100 MHz (project row) | at most 0.1 | 0.037 | 0.079 | ss_cold | extracted leaves |
+| Headroom, V_DS - V_DSAT (project row) | at least 50 mV | 363.5 | 99.9 | ss_cold | schematic blocks (operating point) |
 | Dark offset sigma, 30 samples (stretch) | at most 10 mV | 7.1 | | | extracted leaves |
-| Model bandwidth against the transistors | at most 15% | 2.6 | 3.1 | ss_hot | model against extracted leaves |
+| Model bandwidth against the transistors | at most 15% | 2.16 | 2.81 | ss_cold | model against extracted leaves |
 | Model offset spread against the transistors' sigma (project row) | at most 10% | 0.76 | 0.76 | tt | model against extracted leaves |
 | Failures of the logic bench | 0 | 0 | | | sequencer RTL around the model |
 | Unknown outputs after reset | 0 | 0 | | | sequencer RTL around the model |
@@ -121,7 +121,7 @@ doc/photocurrent.md gives the rows of the ac, noise, step, op, psrr and loop ben
 
 ## Cancellation mode
 
-With cancel high a slow loop compares y with the replica's yr, integrates the difference and sinks the average photocurrent at in through a degenerated NMOS, so the input stage and Rf stay at their dark operating point. rssi sources a tenth of the sink's current. The transimpedance then has a high-pass corner, and is read at 10 MHz. Figures from `signoff run signoff/fienrx.toml` on commit f34a6c1, schematic of the cancellation block with the extracted leaves:
+With cancel high a slow loop compares y with the replica's yr, integrates the difference and sinks the average photocurrent at in through a degenerated NMOS, so the input stage and Rf stay at their dark operating point. rssi sources a tenth of the sink's current. The transimpedance then has a high-pass corner, and is read at 10 MHz. Figures from the sign-off in `.ci/run` on commit 53b6c62, schematic of the cancellation block with the extracted leaves:
 
 | Average photocurrent | 0 uA | 100 uA | 500 uA |
 |---|---|---|---|
@@ -130,7 +130,7 @@ With cancel high a slow loop compares y with the replica's yr, integrates the di
 | High-pass corner, worst corner (MHz) | 0.0017 | 0.115 | 0.173 |
 | DC drop across Rf, tt / worst (mV) | 5.1 / 54.8 | 6.8 / 56.7 | 8.6 / 58.7 |
 | rssi error, worst (uA), limit 0.7 and 2.7 | | 0.532 | 1.197 |
-| Eye, 40 uA PRBS7 at 1 Gb/s, worst (%) | | | 94.8 |
+| Eye, 40 uA PRBS7 at 1 Gb/s, worst (%) | | | 94.9 |
 
 At 5 uA the rssi error is 0.130 uA at worst (ff_hot) against 0.225 uA. With cancel low the ranges of the section above hold, and in the dark the noise with cancel high is within 0.5% of that with cancel low. The DC drop across Rf stays at the core's dark drop, about 55 mV at ss_hot and 50 mV at ff_cold, with cancel low or high; the project's 20 mV row is unmet at those two corners. Curves of the mode are not drawn yet.
 
@@ -138,7 +138,7 @@ At 5 uA the rssi error is 0.130 uA at worst (ff_hot) against 0.225 uA. With canc
 - Change cancel only while pd is high. The loop acquires during the wake-up's fast phase and then holds.
 - The high-pass corner is at most 0.17 MHz at 500 uA and falls with the current (0.06 to 0.12 MHz at 100 uA). A run of identical bits droops by the run length over the corner's time constant: PRBS7 at 1 Gb/s (runs of 7 bits) sees under 1% of the swing; a line code must keep runs under about 45 ns for a droop under 5% at 500 uA.
 - The slow loop slews at about 13 mV/us at its integrator, so a step of the average light of several hundred uA is taken out in tens of microseconds, not at the corner's rate.
-- After a wake-up at 100 uA the outputs settle within 5 mV of the level that the loop then holds by 151 ns at tt, but the slow loop moves them for microseconds after either a release or a short pd pulse, and at the other corners the bench's figure passes 200 ns. In the dark with cancel high, out stands a few mV above ref after a wake-up. Both are in the pending list.
+- After a wake-up at 100 uA, ready still rises at 170 ns, but the slow loop moves the outputs for microseconds after either a release or a short pd pulse, so the bench's settling figure passes 200 ns at tt, ss_cold and ss_hot (140 ns at the fast corners). In the dark with cancel high, out stands a few mV above ref after a wake-up. Both are in the pending list.
 
 ## Behavioural model
 
