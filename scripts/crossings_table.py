@@ -325,6 +325,14 @@ def render(config, corners, rows, benches, drawn, results, run, commit):
     return "\n".join(lines)
 
 
+def write_table(path, text):
+    # Written beside the target and renamed, so a failed run never leaves half a table.
+    temporary = path + ".tmp"
+    with open(temporary, "w") as stream:
+        stream.write(text + "\n")
+    os.replace(temporary, path)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="Table of the crossing-corner run for doc/crossings.md.")
     parser.add_argument("--config", default="crossings/crossings.toml")
@@ -343,11 +351,7 @@ def main(argv):
         print("crossings_table: %s" % error, file=sys.stderr)
         return 1
 
-    # Written beside the target and renamed, so a failed run never leaves half a table.
-    temporary = args.out + ".tmp"
-    with open(temporary, "w") as stream:
-        stream.write(text + "\n")
-    os.replace(temporary, args.out)
+    write_table(args.out, text)
     return 0
 
 

@@ -5,7 +5,7 @@ import sys
 import tomllib
 
 from crossings_table import (ROOT, TableError, commit_text, describe, judge, limit_text, read_config, read_report,
-                             read_values, significant, unit_suffix)
+                             read_values, significant, unit_suffix, write_table)
 
 MACRO = "fienrx"
 
@@ -99,11 +99,7 @@ def main(argv):
         print("macro_wake_table: %s" % error, file=sys.stderr)
         return 1
 
-    # Written beside the target and renamed, so a failed run never leaves half a table.
-    temporary = args.out + ".tmp"
-    with open(temporary, "w") as stream:
-        stream.write(text + "\n")
-    os.replace(temporary, args.out)
+    write_table(args.out, text)
     return 0
 
 
