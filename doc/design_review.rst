@@ -363,3 +363,9 @@ The figures in the last column come from the runs named in the README's results.
      - .ci/run makes a virtual environment under build/venv (installing python3-venv where it is missing)
        and puts it first on the path
      - .ci/run; the environment was also made and its packages imported with Debian's python3 3.13
+   * - R35
+     - The documents claimed that any pd pulse clears the counter, a fully drawn macro and a 0.24 V dark
+       low end
+     - Moderate
+     - pd held high 5 ns; mirror named; macro status and 0.18 V stated
+     - Documents only; no run

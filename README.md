@@ -2,7 +2,7 @@
 
 Fienrx is a regulated-cascode (RGC) transimpedance front end for a monolithic short-reach optical receiver in SKY130. It takes the current of a 25 to 400 fF double photodiode and gives at least 60 dBOhm to 500 MHz. The RGC holds the detector node at a low impedance, so the detector capacitance barely moves the bandwidth. A PMOS common-source stage with a res_high_po feedback resistor sets the transimpedance. A quarter-scale replica of both stages gives the dark level on a second output, so the next limiting amplifier sees signal minus replica with process, supply and temperature drift removed. A small counter clamps out to the reference follower after power-down until the bias has settled, then raises ready. With cancel high, a slow loop takes the average photocurrent out at the input and reports a tenth of it on rssi.
 
-Every block is drawn, and `make` hands over one hard macro: build/layout/fienrx.gds and fienrx.lef, the extracted netlist of the whole from `signoff run signoff/macro.toml`, the blackbox stub macro/fienrx.v for the digital flow, and the real-number model.
+Every block but the cancellation block is drawn. The macro's GDS, LEF and stub have no cancel or rssi pin yet, and the whole macro is not extracted. `make` hands over build/layout/fienrx.gds and fienrx.lef, the blackbox stub macro/fienrx.v for the digital flow, and the real-number model.
 
 ```
                vdd (n-well)
@@ -26,14 +26,14 @@ Every block is drawn, and `make` hands over one hard macro: build/layout/fienrx.
 | ref | output | as out | right | metal3 | Replica reference output |
 | iref | input | 0.67 to 0.80 V | left | metal4 | 20 uA sourced into the pin from a reference that stays on; the pin floats to vdd in power-down |
 | clk | input | CMOS | bottom | metal3 | 100 MHz clock |
-| pd | input | CMOS | bottom | metal4 | Power-down, active high, asynchronous. Must be held high while vdd ramps up |
+| pd | input | CMOS | bottom | metal4 | Power-down, active high, asynchronous. Must be held high while vdd ramps up. Hold high for at least 5 ns |
 | ready | output | CMOS | bottom | metal3 | High once out and ref are released and within 5 mV of their final levels |
 | cancel | input | CMOS | not drawn yet | | High: the average photocurrent is taken out at in. A static setting, changed only while pd is high |
 | rssi | output | 0 to 1 V into 20 kOhm | not drawn yet | | A tenth of the cancelled current, sourced into a resistor to vss; none while cancel is low |
 | vdd | supply | 1.62 to 1.98 V | top | metal4 | One supply for analog and logic; the macro carries 80 pF of decoupling |
 | vss | supply | 0 V | bottom | metal4 | Analog and logic ground, joined only at this pin |
 
-The levels are those of the op bench at the five corners; out and ref sit at 0.18 V (ss_cold) to 0.85 V (ff_hot) when dark. No power-on reset is built, so a supply ramp with pd low leaves the counter in an undefined state. The wake-up figures assume the bench reference, a kit PMOS mirror with 1 pF on the pin, and the macro's own decoupling behind a 1 Ohm, 1 nH package. Released just after the clock edge that the first synchroniser flip-flop samples (the worst phase), ready rises 169.7 to 170.2 ns after pd falls, and after a 5 ns pd pulse that ends just before that edge (the best phase) 162.3 to 162.7 ns after its end, with the outputs settled at least 17 ns earlier in both cases (the run named under Results). A release inside the first flip-flop's recovery window, where it may go metastable, was not simulated.
+The levels are those of the op bench at the five corners; out and ref sit at 0.18 V (ss_cold) to 0.85 V (ff_hot) when dark. No power-on reset is built, so a supply ramp with pd low leaves the counter in an undefined state. The wake-up figures assume the bench reference, a kit pfet_01v8 mirror of 4/2 um with 1 pF on the pin, and the macro's own decoupling behind a 1 Ohm, 1 nH package. Released just after the clock edge that the first synchroniser flip-flop samples (the worst phase), ready rises 169.7 to 170.2 ns after pd falls, and after a 5 ns pd pulse that ends just before that edge (the best phase) 162.3 to 162.7 ns after its end, with the outputs settled before ready rises in both cases (the run named under Results). A release inside the first flip-flop's recovery window, where it may go metastable, was not simulated.
 
 ## Results
 

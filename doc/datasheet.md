@@ -2,7 +2,7 @@
 
 Fienrx is a transimpedance front end for a monolithic short-reach optical receiver in SKY130. It takes the current of a 25 to 400 fF double photodiode and gives at least 60 dBOhm to 500 MHz at every corner. A regulated-cascode input stage (M1 common gate, M2 common-source booster, both nfet_01v8_lvt) holds the detector node at about 24 Ohm at low frequency, so the detector's capacitance barely moves the bandwidth. A PMOS common-source stage with a res_high_po feedback resistor sets the transimpedance, and an NMOS source follower drives out. A quarter-scale replica of the chain drives ref with the dark level of out, so a limiting amplifier that takes out - ref sees the signal with process, supply and temperature drift removed. A bias block with power-down headers and fast-start pull-ups feeds both, and a small counter clamps both outputs after power-down until the bias has settled, then raises ready.
 
-Every block is drawn, and the front end is delivered as one hard macro of 372 x 392 um (GDS, LEF, and an extracted netlist of the whole). Every figure below marked extracted simulates the extracted core, followers and bias block, with the sequencer's routed netlist as transistors; the macro's own row simulates the extraction of the whole top cell.
+Every block but the cancellation block is drawn. The macro's GDS, LEF and stub have no cancel or rssi pin yet, and the whole macro is not extracted. The drawn macro measures 372 x 392 um. Every figure below marked extracted simulates the extracted core, followers and bias block, with the sequencer's routed netlist as transistors; the macro's own row simulates the extraction of the whole top cell.
 
 ## Pins
 
@@ -13,10 +13,10 @@ Every block is drawn, and the front end is delivered as one hard macro of 372 x 
 | ref | output | as out | Replica reference output |
 | iref | input | 0.67 to 0.80 V | 20 uA sourced into the pin from a reference that stays on; the pin floats to vdd in power-down |
 | clk | input | CMOS | 100 MHz clock |
-| pd | input | CMOS | Power-down, active high, asynchronous. Must be held high while vdd ramps up |
+| pd | input | CMOS | Power-down, active high, asynchronous. Must be held high while vdd ramps up. Hold high for at least 5 ns |
 | ready | output | CMOS | High once out and ref are released and within 5 mV of their final levels |
-| cancel | input | CMOS | High: the average photocurrent is taken out at in. Change it only while pd is high |
-| rssi | output | 0 to 1 V into 20 kOhm | A tenth of the cancelled current, sourced into a resistor to vss; none while cancel is low |
+| cancel | input | CMOS | Not in the drawn macro yet. High: the average photocurrent is taken out at in. Change it only while pd is high |
+| rssi | output | 0 to 1 V into 20 kOhm | Not in the drawn macro yet. A tenth of the cancelled current, sourced into a resistor to vss; none while cancel is low |
 | vdd, vss | supply | 1.62 to 1.98 V | One supply for analog and logic |
 
 The levels are those of the op bench at the five corners, dark.
@@ -36,7 +36,7 @@ The levels are those of the op bench at the five corners, dark.
 
 ## Performance
 
-The table gives each row at tt and at the worst of its corners (tt; ss_cold at 1.62 V and -40 C; ss_hot at 1.62 V and 85 C; ff_cold at 1.98 V and -40 C; ff_hot at 1.98 V and 85 C; the slow corners with high and the fast with low passives). The figures come from `signoff run` of every configuration on commit bd9b207, each of which ended SIGNOFF PASS, and are those of the README. The source column says what was simulated: extracted leaves means the extracted core, followers and bias block with the sequencer's routed netlist as transistors, and extracted macro the extraction of the whole top cell.
+The table gives each row at tt and at the worst of its corners (tt; ss_cold at 1.62 V and -40 C; ss_hot at 1.62 V and 85 C; ff_cold at 1.98 V and -40 C; ff_hot at 1.98 V and 85 C; the slow corners with high and the fast with low passives). The figures come from the sign-off in `.ci/run` on commit 53b6c62, in which bias.toml, core.toml and sf_buffer.toml ended SIGNOFF PASS and fienrx.toml and macro.toml SIGNOFF OPEN with the rows of signoff/pending, and are those of the README; the whole macro's row is from commit bd9b207, since the macro has no cancellation block yet. The source column says what was simulated: extracted leaves means the extracted core, followers and bias block with the schematic of the cancellation block and the sequencer's routed netlist as transistors, and extracted macro the extraction of the whole top cell.
 
 | Row | Limit | tt | Worst | Corner | Source |
 |---|---|---|---|---|---|
@@ -149,8 +149,8 @@ model/fienrx_model.sv is a real-number model of the front end for chip simulatio
 - Hold pd high while vdd ramps up. No power-on reset is built, so a ramp with pd low leaves the counter in an undefined state, and ready may follow the ramp for its first tens of nanoseconds before pd's own level is defined.
 - The macro carries 80 pF of MOS decoupling between vdd and vss. The wake-up and eye figures assume it behind a 1 Ohm, 1 nH package and no other decoupling.
 - Place the macro with in facing the detector and out and ref facing the limiting amplifier; pin edges and layers are in build/layout/fienrx.lef. The substrate isolation of the sequencer (distance, a p+ ring around the core, an n-well ring around the sequencer, and logic and analog vss joined only at the pin) is drawn, not simulated, since the extraction does not model the substrate.
-- Drive iref with 20 uA from a reference that stays on through power-down, with about 1 pF on the pin. The wake-up figures assume a kit PMOS mirror of that kind, whose charge on the pin helps the nb line up after release.
-- Follow with a PMOS-input limiting amplifier. The dark level of out and ref runs from 0.24 to 0.94 V over the corners, which an NMOS pair would not take at the low end.
+- Drive iref with 20 uA from a reference that stays on through power-down, with about 1 pF on the pin. The wake-up figures assume a kit pfet_01v8 mirror of 4/2 um with 1 pF on the pin, whose charge on the pin helps the nb line up after release.
+- Follow with a PMOS-input limiting amplifier. The dark level of out and ref runs from 0.18 to 0.85 V over the corners, which an NMOS pair would not take at the low end.
 - Bias the detector's n-well from a filtered node rather than from vdd. On vdd the well's capacitance brings the supply gain up to 0.1 near 10 MHz.
 - Give out and ref the same load. ref is the dark level of out only when both see the same limiting-amplifier input.
 - Run the clock at 100 MHz. The wake-up counts clock cycles, so a slower clock lengthens it in proportion and a faster one opens the clamp before the bias has settled.
@@ -168,4 +168,4 @@ The sequencer goes through the stock OpenROAD flow with sky130_fd_sc_hd at 100 M
 | 13 and 14 | low | low | low |
 | 15 on | low | low | high |
 
-ready therefore rises 17 clock edges after the release, 160 to 170 ns at 100 MHz depending on the clock's phase. Any pd pulse, however short, clears the counter at once and drops ready. The bias block closes its filter bypasses from the release until fast falls, so the lines charge from the release and not from the first fast cycle.
+ready therefore rises 17 clock edges after the release, 160 to 170 ns at 100 MHz depending on the clock's phase. A shorter pd pulse can disturb the bias without clearing the counter, so ready can stay high while out and ref are more than 5 mV from their final levels. The bias block closes its filter bypasses from the release until fast falls, so the lines charge from the release and not from the first fast cycle.
