@@ -2,7 +2,7 @@
 
 Fienrx is a transimpedance front end for a monolithic short-reach optical receiver in SKY130. It takes the current of a 25 to 400 fF double photodiode and gives at least 60 dBOhm to 500 MHz at every corner. A regulated-cascode input stage (M1 common gate, M2 common-source booster, both nfet_01v8_lvt) holds the detector node at about 24 Ohm at low frequency, so the detector's capacitance barely moves the bandwidth. A PMOS common-source stage with a res_high_po feedback resistor sets the transimpedance, and an NMOS source follower drives out. A quarter-scale replica of the chain drives ref with the dark level of out, so a limiting amplifier that takes out - ref sees the signal with process, supply and temperature drift removed. A bias block with power-down headers and fast-start pull-ups feeds both, and a small counter clamps both outputs after power-down until the bias has settled, then raises ready.
 
-Every block but the cancellation block is drawn. The macro's GDS, LEF and stub have no cancel or rssi pin yet, and the whole macro is not extracted. The drawn macro measures 372 x 392 um. Every figure below marked extracted simulates the extracted core, followers and bias block, with the sequencer's routed netlist as transistors; the macro's own row simulates the extraction of the whole top cell.
+Every block but the cancellation block is drawn. The macro's GDS, LEF and stub have no cancel or rssi pin yet, and the whole macro is not extracted. The drawn macro measures 372 x 392 um. Every figure below marked extracted simulates the extracted core, followers and bias block, with the schematic of the cancellation block and the sequencer's routed netlist as transistors; the macro's own row simulates the extraction of the whole top cell on commit bd9b207, before the cancel and rssi pins.
 
 ## Pins
 
